@@ -1,0 +1,38 @@
+# lacspin build and runs
+LEAVES  := bias spin stage1 stage2 rrl_sense rrl_int rrl_gm
+NETLIST := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON  ?= python3
+CORNER  ?= tt
+
+.PHONY: all netlists seq channel test signoff clean
+
+all: netlists seq
+
+# schematics to SPICE
+netlists: $(NETLIST)
+
+build/netlist/%.spice: xschem/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(CURDIR)/build/netlist -N $*.spice $< >build/netlist/$*.log 2>&1
+	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# sequencer for d_cosim
+seq: build/seq/lacspin_seq_cosim.vvp
+
+build/seq/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
+	@mkdir -p build/seq
+	iverilog -g2012 -o $@ rtl/lacspin_seq_cosim.sv rtl/lacspin_seq.sv
+
+# whole channel at one corner, loop on and off
+channel: all
+	$(PYTHON) scripts/channel.py --corner $(CORNER)
+
+# unit tests, then the whole sign-off
+test: all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/lacspin.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+gain: plate to output at 1 kHz, P1 held, ripple loop disabled
+.param vdd=3.3 vddd=1.2
+.include lib/plate.spice
+.include lib/held_p1.spice
+.include ../spice/lacspin_core.spice
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+iref vdda iref 10u
+
+* plate, Hall emf as a series source at the read contacts
+xplate pa pbi pc pdi hall plate noisy=0
+vhb pb pbi dc 0 ac 0.5
+vhd pd pdi dc 0 ac -0.5
+
+* channel with held controls, outputs into 10 pF
+xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn held_p1
+xdut vdda 0 vddd iref pa pb pc pd outp outn b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn lacspin_core
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.control
+ac dec 20 10 10Meg
+let gain = db(v(outp)-v(outn))
+meas ac gain_db find gain at=1k
+meas ac bw_hz when gain=57 fall=last
+echo "gain_db = $&gain_db"
+.endc
+.end

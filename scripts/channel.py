@@ -1,0 +1,205 @@
+#!/usr/bin/env python3
+"""Whole-channel bench: loop-on and loop-off transients and their figures."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+RUNS = {"on": {"rrl_en": 1, "tstop": "5.5m"}, "off": {"rrl_en": 0, "tstop": "1.5m"}}
+TOKENS = ("@HEADER@", "@RRL_EN@", "@TSTOP@", "@OUT@")
+DATA = "channel.dat"
+FLOOR = 5e-3
+CLIP = 1.8
+MEASURED_PERIODS = 10
+ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                    r"Timestep too small|no such command|Unable to open input file|^Undefined parameter|"
+                    r"^Too (few|many) parameters for subcircuit", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def seconds(value):
+    scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9}
+    match = re.fullmatch(r"([0-9.]+)([mun]?)", value)
+    return float(match[1]) * scale[match[2]]
+
+
+def header(root):
+    """Include lines for the models and netlists: signoff's own when it runs us, else the typical corner."""
+    if os.environ.get("SIGNOFF_HEADER"):
+        files = [Path(os.environ["SIGNOFF_HEADER"])]
+        if os.environ.get("SIGNOFF_NETLIST"):
+            files.append(Path(os.environ["SIGNOFF_NETLIST"]))
+        lines = []
+    else:
+        files = [root / "benches/lib/corner_tt.spice"] + sorted((root / "build/netlist").glob("*.spice"))
+        lines = [".temp 27", f".param vdd={supply('SIGNOFF_VDD', 3.3)} vddd={supply('SIGNOFF_VDDD', 1.2)}"]
+    files += sorted((root / "spice").glob("*.spice"))
+    return "\n".join([f'.include "{path.resolve()}"' for path in files] + lines)
+
+
+def supply(name, default):
+    return float(os.environ.get(name) or default)
+
+
+def spiceinit(root):
+    source = root / ".spiceinit"
+    if not source.is_file():
+        raise BenchError(f"{source} is missing")
+    lines = [line for line in source.read_text().splitlines() if not re.match(r"\s*set\s+num_threads\s*=", line)]
+    return "\n".join(lines + ["set num_threads=1"]) + "\n"
+
+
+def prepare(root, template, folder):
+    text = template.read_text()
+    missing = [token for token in TOKENS if token not in text]
+    if missing:
+        raise BenchError(f"template {template} lacks {', '.join(missing)}")
+    include, init = header(root), spiceinit(root)
+    for name, run in RUNS.items():
+        where = folder / name
+        where.mkdir(parents=True, exist_ok=True)
+        for stale in (DATA, "ngspice.log"):
+            (where / stale).unlink(missing_ok=True)
+        deck = (text.replace("@HEADER@", include).replace("@RRL_EN@", str(run["rrl_en"]))
+                .replace("@TSTOP@", run["tstop"]).replace("@OUT@", DATA))
+        (where / "channel.sp").write_text(deck)
+        (where / ".spiceinit").write_text(init)
+
+
+def simulate(folder, ngspice, minutes, log):
+    """Both runs at once, one ngspice each."""
+    started, processes = time.monotonic(), {}
+    for name in RUNS:
+        with open(folder / name / "ngspice.log", "w") as output:
+            processes[name] = subprocess.Popen([ngspice, "-b", "channel.sp"], cwd=folder / name,
+                                               stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    failures = []
+    for name, process in processes.items():
+        try:
+            code = process.wait(timeout=max(minutes * 60 - (time.monotonic() - started), 1))
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            failures.append(f"{name}: ngspice ran past {minutes} minutes")
+            continue
+        text = (folder / name / "ngspice.log").read_text(errors="replace")
+        errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
+        log(f"run {name}: ngspice exit {code}, {time.monotonic() - started:.0f} s")
+        if code != 0:
+            failures.append(f"{name}: ngspice exited with {code}")
+        elif errors:
+            failures.append(f"{name}: ngspice printed '{errors[0]}'")
+    if failures:
+        raise BenchError("; ".join(failures))
+
+
+def figures(folder, floor, log):
+    """The bench's figures, in print order; a figure left out is None with its reason logged."""
+    runs, windows = {}, {}
+    for name, run in RUNS.items():
+        runs[name] = measure.load_channel_run(folder / name / DATA, seconds(run["tstop"]))
+        windows[name] = measure.measured_window(runs[name], MEASURED_PERIODS)
+        log(f"run {name}: rst_n rises at {runs[name].t_start * 1e6:.3f} us, last P1 starts at "
+            f"{runs[name].t_p1 * 1e6:.3f} us, window {windows[name][0] * 1e6:.3f} to {windows[name][1] * 1e6:.3f} us")
+    on, off = runs["on"], runs["off"]
+
+    # tone
+    tone = measure.tone_gain_db(on.t, on.vout, on.vhall, *windows["on"])
+    log(f"tone gain: {tone:.4f} dB loop on, "
+        f"{measure.tone_gain_db(off.t, off.vout, off.vhall, *windows['off']):.4f} dB loop off")
+
+    # ripple
+    components = {name: measure.ripple_components(run.t, run.vout, *windows[name], run.t_p1)
+                  for name, run in runs.items()}
+    for name, (in_phase, quadrature) in components.items():
+        log(f"ripple {name}: in-phase {in_phase * 1e3:+.4f} mV, quadrature {quadrature * 1e3:+.4f} mV, "
+            f"magnitude {math.hypot(in_phase, quadrature) * 1e3:.4f} mV (fundamental amplitudes)")
+    for name, run in runs.items():
+        inside = (run.t >= windows[name][0]) & (run.t <= windows[name][1])
+        log(f"clipping {name}: peak |v(out)| {max(abs(run.vout[inside])):.4f} V against {CLIP} V")
+    if measure.clipped(on.t, on.vout, *windows["on"], CLIP):
+        log("note: the loop-on output clips in its window")
+    if measure.clipped(off.t, off.vout, *windows["off"], CLIP):
+        log("suppression_db omitted: the loop-off output clips, so it is no reference")
+        suppressed = None
+    else:
+        ratios = measure.suppression(components["off"], components["on"], floor)
+        suppressed = min(ratios["magnitude_db"], ratios["figure_db"])
+        log(f"suppression: magnitude {ratios['magnitude_db']:.2f} dB, in-phase {ratios['in_phase_db']:.2f} dB, "
+            f"quadrature {ratios['quadrature_db']:.2f} dB; judged above {floor * 1e3:g} mV loop off: "
+            f"{', '.join(ratios['judged'])}, lower {ratios['figure_db']:.2f} dB; "
+            f"printed {suppressed:.2f} dB, the lower of magnitude and judged")
+
+    # settling
+    try:
+        record = measure.settle_record(on.t, on.vout, on.t_start, on.t_p1)
+        settle = record["periods"]
+        magnitudes, final = record["magnitudes"], record["final"]
+    except measure.NotSettledError as error:
+        log(f"settle_periods omitted: {error}")
+        settle, magnitudes, final = None, error.magnitudes, error.final
+    log(f"settling: final {final * 1e3:.4f} mV; per period from the first P1 after rst_n, mV: "
+        + " ".join(f"{value * 1e3:.3f}" for value in magnitudes))
+
+    # power
+    vdda, vddd = supply("SIGNOFF_VDD", 3.3), supply("SIGNOFF_VDDD", 1.2)
+    power = measure.power_mw(on.t, on.i_vdda, on.i_vddd, vdda, vddd, on.i_plate, *windows["on"])
+    log(f"power: vdda {vdda} V, vddd {vddd} V, means over the loop-on window "
+        + ", ".join(f"{name} {measure.time_mean(on.t, getattr(on, name), *windows['on']) * 1e6:.3f} uA"
+                    for name in ("i_vdda", "i_vddd", "i_plate")))
+
+    return {"tone_gain_db": (tone, 3), "suppression_db": (suppressed, 2),
+            "settle_periods": (settle, 2), "power_mw": (power, 4)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the whole-channel bench and print its figures.")
+    parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[1])
+    parser.add_argument("--template", type=Path, help="deck template (default benches/channel.sp)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
+    parser.add_argument("--ngspice", default="ngspice")
+    parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--floor", type=float, default=FLOOR, help="loop-off magnitude a quadrature needs to be judged, V")
+    args = parser.parse_args(argv)
+
+    root = args.root.resolve()
+    template = args.template or root / "benches/channel.sp"
+    folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/channel" / args.corner).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    with open(folder / "channel.log", "w") as log_file:
+        def log(line):
+            log_file.write(line + "\n")
+            log_file.flush()
+
+        log(f"corner {args.corner}, template {template}, folder {folder}")
+        try:
+            prepare(root, template, folder)
+            simulate(folder, args.ngspice, args.minutes, log)
+            values = figures(folder, args.floor, log)
+        except (BenchError, ValueError, OSError) as error:
+            log(f"failed: {error}")
+            print(f"channel: {error}", file=sys.stderr)
+            return 1
+
+    for name, (value, digits) in values.items():
+        if value is not None:
+            print(f"{name} = {value:.{digits}f}")
+    # a clipped reference is a judged outcome, an unsettled loop is a figure that could not be computed
+    if values["settle_periods"][0] is None:
+        print("channel: the ripple never settled; see channel.log", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

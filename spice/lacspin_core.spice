@@ -1,0 +1,68 @@
+* lacspin_core: the analog channel, with one buffer and level shifter a control
+.subckt lacspin_core vdda vss vddd iref plate_a plate_b plate_c plate_d outp outn
++ b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
+
+* bias and plate drive
+xbias vdda vss iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
+xspin vdda vss ib_spin plate_a plate_b plate_c plate_d inp inn h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 spin
+
+* amplifier
+xstage1 vdda vss ib_s1 vcm inp inn outp outn o1p o1n vg2 ifip ifin ifqp ifqn dump
++ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie stage1
+xstage2 vdda vss ib_s2 vcm o1p o1n outp outn vg2 stage2
+
+* ripple reduction loop
+xsense vdda vss ib_sense vcm outp outn h_c h_cn h_q h_qn iip iin iqp iqn rrl_sense
+xint_i vdda vss ib_int_i vcm iip iin vip vin h_irst rrl_int
+xint_q vdda vss ib_int_q vcm iqp iqn vqp vqn h_irst rrl_int
+* A positive output offset lowers vip, which must raise the current into ifip:
+* each gm's outn feeds the side-1 folded node.
+xgm_i vdda vss ib_gm_i vip vin ifin ifip dump h_en h_enn rrl_gm
+xgm_q vdda vss ib_gm_q vqp vqn ifqn ifqp dump h_en h_enn rrl_gm
+
+* controls: standard-cell buffer, then level shifter to vdda
+xbuf_b1 l_b1 b1 vddd vss sg13g2_buf_1
+xls_b1 vddd vdda vss l_b1 h_b1 sg13g2_LevelUp
+xbuf_b2 l_b2 b2 vddd vss sg13g2_buf_1
+xls_b2 vddd vdda vss l_b2 h_b2 sg13g2_LevelUp
+xbuf_b3 l_b3 b3 vddd vss sg13g2_buf_1
+xls_b3 vddd vdda vss l_b3 h_b3 sg13g2_LevelUp
+xbuf_b4 l_b4 b4 vddd vss sg13g2_buf_1
+xls_b4 vddd vdda vss l_b4 h_b4 sg13g2_LevelUp
+xbuf_r1 l_r1 r1 vddd vss sg13g2_buf_1
+xls_r1 vddd vdda vss l_r1 h_r1 sg13g2_LevelUp
+xbuf_r2 l_r2 r2 vddd vss sg13g2_buf_1
+xls_r2 vddd vdda vss l_r2 h_r2 sg13g2_LevelUp
+xbuf_r3 l_r3 r3 vddd vss sg13g2_buf_1
+xls_r3 vddd vdda vss l_r3 h_r3 sg13g2_LevelUp
+xbuf_r4 l_r4 r4 vddd vss sg13g2_buf_1
+xls_r4 vddd vdda vss l_r4 h_r4 sg13g2_LevelUp
+xbuf_c l_c c vddd vss sg13g2_buf_1
+xls_c vddd vdda vss l_c h_c sg13g2_LevelUp
+xbuf_cn l_cn cn vddd vss sg13g2_buf_1
+xls_cn vddd vdda vss l_cn h_cn sg13g2_LevelUp
+xbuf_q l_q q vddd vss sg13g2_buf_1
+xls_q vddd vdda vss l_q h_q sg13g2_LevelUp
+xbuf_qn l_qn qn vddd vss sg13g2_buf_1
+xls_qn vddd vdda vss l_qn h_qn sg13g2_LevelUp
+xbuf_c2 l_c2 c2 vddd vss sg13g2_buf_1
+xls_c2 vddd vdda vss l_c2 h_c2 sg13g2_LevelUp
+xbuf_c2n l_c2n c2n vddd vss sg13g2_buf_1
+xls_c2n vddd vdda vss l_c2n h_c2n sg13g2_LevelUp
+xbuf_fa l_fa fa vddd vss sg13g2_buf_1
+xls_fa vddd vdda vss l_fa h_fa sg13g2_LevelUp
+xbuf_fan l_fan fan vddd vss sg13g2_buf_1
+xls_fan vddd vdda vss l_fan h_fan sg13g2_LevelUp
+xbuf_fb l_fb fb vddd vss sg13g2_buf_1
+xls_fb vddd vdda vss l_fb h_fb sg13g2_LevelUp
+xbuf_fbn l_fbn fbn vddd vss sg13g2_buf_1
+xls_fbn vddd vdda vss l_fbn h_fbn sg13g2_LevelUp
+xbuf_tie l_tie tie vddd vss sg13g2_buf_1
+xls_tie vddd vdda vss l_tie h_tie sg13g2_LevelUp
+xbuf_irst l_irst irst vddd vss sg13g2_buf_1
+xls_irst vddd vdda vss l_irst h_irst sg13g2_LevelUp
+xbuf_en l_en en vddd vss sg13g2_buf_1
+xls_en vddd vdda vss l_en h_en sg13g2_LevelUp
+xbuf_enn l_enn enn vddd vss sg13g2_buf_1
+xls_enn vddd vdda vss l_enn h_enn sg13g2_LevelUp
+.ends lacspin_core

@@ -1,0 +1,104 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent
+sys.path.insert(0, str(HERE / "cases"))
+import fake_ngspice  # noqa: E402
+
+TEMPLATE = """* channel bench template for the runner test
+@HEADER@
+.param rrl_en=@RRL_EN@
+.control
+tran 100n @TSTOP@
+wrdata @OUT@ v(outp,outn) v(hall) v(c) v(rst_n) i(vdda) i(vddd) i(vplate)
+.endc
+.end
+"""
+FIGURES = ["tone_gain_db", "suppression_db", "settle_periods", "power_mw"]
+
+
+@pytest.fixture
+def bench(tmp_path):
+    root = tmp_path / "project"
+    (root / "benches/lib").mkdir(parents=True)
+    (root / "benches/channel.sp").write_text(TEMPLATE)
+    (root / "benches/lib/corner_tt.spice").write_text("* models\n")
+    (root / "spice").mkdir()
+    (root / "spice/lacspin.spice").write_text("* channel\n")
+    (root / ".spiceinit").write_text("set num_threads=4\nset ngbehavior=hsa\n")
+    tools = tmp_path / "bin"
+    tools.mkdir()
+    fake = tools / "ngspice"
+    fake.write_text(f"#!/bin/sh\nexec {sys.executable} {HERE / 'cases/fake_ngspice.py'} \"$@\"\n")
+    fake.chmod(0o755)
+
+    def run(mode="good", folder=None):
+        environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
+        environment.update(PATH=f"{tools}:{environment['PATH']}", FAKE_NGSPICE=mode,
+                           SIGNOFF_DIR=str(folder or tmp_path / "run"))
+        done = subprocess.run([sys.executable, str(ROOT / "scripts/channel.py"), "--root", str(root)],
+                              capture_output=True, text=True, env=environment, timeout=60)
+        figures = {}
+        for line in done.stdout.splitlines():
+            name, _, value = line.partition(" = ")
+            figures[name] = float(value)
+        log = (Path(folder or tmp_path / "run") / "channel.log").read_text()
+        return done, figures, log
+
+    return run
+
+
+def test_known_figures(bench, tmp_path):
+    done, figures, log = bench()
+    assert done.returncode == 0, done.stderr
+    assert list(figures) == FIGURES
+    assert len(done.stdout.splitlines()) == 4
+    assert figures["tone_gain_db"] == pytest.approx(fake_ngspice.GAIN_DB, abs=0.01)
+    lower = min(20 * math.log10(ratio) for ratio in fake_ngspice.FINAL_RATIO)
+    assert figures["suppression_db"] == pytest.approx(lower, abs=0.05)
+    assert figures["settle_periods"] == pytest.approx(fake_ngspice.SETTLE, abs=0.01)
+    power = ((fake_ngspice.I_VDDA - fake_ngspice.I_PLATE) * 3.3 + fake_ngspice.I_VDDD * 1.2) * 1e3
+    assert figures["power_mw"] == pytest.approx(power, abs=1e-3)
+
+    # decks, start-up files and log
+    for name, enable, stop in (("on", "1", "5.5m"), ("off", "0", "1.5m")):
+        deck = (tmp_path / "run" / name / "channel.sp").read_text()
+        assert f"rrl_en={enable}" in deck and f"tran 100n {stop}" in deck and "wrdata channel.dat" in deck
+        assert "corner_tt.spice" in deck and "lacspin.spice" in deck
+        init = (tmp_path / "run" / name / ".spiceinit").read_text()
+        assert "set num_threads=1" in init and "num_threads=4" not in init
+    assert "in-phase 40.0" in log and "quadrature 33.9" in log and "judged above 5 mV" in log
+
+
+@pytest.mark.parametrize("mode", ["exit1_off", "garbage", "short", "error_log", "no_data"])
+def test_failed_simulation_fails(bench, mode):
+    done, figures, log = bench(mode)
+    assert done.returncode != 0
+    assert figures == {}
+    assert "failed:" in log
+
+
+def test_stale_data_is_not_reused(bench, tmp_path):
+    assert bench("good", tmp_path / "again")[0].returncode == 0
+    done, figures, _ = bench("no_data", tmp_path / "again")
+    assert done.returncode != 0 and figures == {}
+
+
+def test_clipped_reference_omits_suppression(bench):
+    done, figures, log = bench("clip_off")
+    assert done.returncode == 0, done.stderr
+    assert list(figures) == ["tone_gain_db", "settle_periods", "power_mw"]
+    assert "loop-off output clips" in log
+
+
+def test_unsettled_loop_fails(bench):
+    done, figures, log = bench("never_settles")
+    assert done.returncode != 0
+    assert "settle_periods" not in figures
+    assert "settle_periods omitted" in log

@@ -1,0 +1,99 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: reference mirrors and the VCM line} 0 -200 0 0 0.6 0.6 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=iref}
+C {opin.sym} -400 120 0 0 {name=p4 lab=vcm}
+C {iopin.sym} -400 160 0 0 {name=p5 lab=ib_spin}
+C {iopin.sym} -400 200 0 0 {name=p6 lab=ib_s1}
+C {iopin.sym} -400 240 0 0 {name=p7 lab=ib_s2}
+C {iopin.sym} -400 280 0 0 {name=p8 lab=ib_sense}
+C {iopin.sym} -400 320 0 0 {name=p9 lab=ib_int_i}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=ib_int_q}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=ib_gm_i}
+C {iopin.sym} -400 440 0 0 {name=p12 lab=ib_gm_q}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MNI l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=iref}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=iref}
+C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
+T {10 uA reference diode, long for matching} 60 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 0 0 0 {name=MNSP l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -30 0 0 {name=l5 lab=ib_spin}
+C {lab_pin.sym} 680 0 0 1 {name=l6 lab=iref}
+C {lab_pin.sym} 720 30 0 0 {name=l7 lab=vss}
+C {lab_pin.sym} 720 0 0 0 {name=l8 lab=vss}
+T {10 uA to spin} 760 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 0 0 0 {name=MNS1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 0 {name=l9 lab=ib_s1}
+C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=iref}
+C {lab_pin.sym} 1420 30 0 0 {name=l11 lab=vss}
+C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=vss}
+T {10 uA to stage1} 1460 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=MNS2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 -30 0 0 {name=l13 lab=ib_s2}
+C {lab_pin.sym} 2080 0 0 1 {name=l14 lab=iref}
+C {lab_pin.sym} 2120 30 0 0 {name=l15 lab=vss}
+C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=vss}
+T {10 uA to stage2} 2160 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MNSE l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 -30 0 0 {name=l17 lab=ib_sense}
+C {lab_pin.sym} 2780 0 0 1 {name=l18 lab=iref}
+C {lab_pin.sym} 2820 30 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 2820 0 0 0 {name=l20 lab=vss}
+T {5 uA to rrl_sense} 2860 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MNII l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 -30 0 0 {name=l21 lab=ib_int_i}
+C {lab_pin.sym} 3480 0 0 1 {name=l22 lab=iref}
+C {lab_pin.sym} 3520 30 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 3520 0 0 0 {name=l24 lab=vss}
+T {5 uA to the in-phase integrator} 3560 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MNIQ l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 270 0 0 {name=l25 lab=ib_int_q}
+C {lab_pin.sym} -20 300 0 1 {name=l26 lab=iref}
+C {lab_pin.sym} 20 330 0 0 {name=l27 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l28 lab=vss}
+T {5 uA to the quadrature integrator} 60 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MNGI l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 0 {name=l29 lab=ib_gm_i}
+C {lab_pin.sym} 680 300 0 1 {name=l30 lab=iref}
+C {lab_pin.sym} 720 330 0 0 {name=l31 lab=vss}
+C {lab_pin.sym} 720 300 0 0 {name=l32 lab=vss}
+T {5 uA to the in-phase feedback gm} 760 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 300 0 0 {name=MNGQ l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 270 0 0 {name=l33 lab=ib_gm_q}
+C {lab_pin.sym} 1380 300 0 1 {name=l34 lab=iref}
+C {lab_pin.sym} 1420 330 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 1420 300 0 0 {name=l36 lab=vss}
+T {5 uA to the quadrature feedback gm} 1460 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=MNV l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 270 0 0 {name=l37 lab=pv}
+C {lab_pin.sym} 2080 300 0 1 {name=l38 lab=iref}
+C {lab_pin.sym} 2120 330 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 2120 300 0 0 {name=l40 lab=vss}
+T {10 uA for the VCM line} 2160 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 300 0 0 {name=MPV l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 0 {name=l41 lab=pv}
+C {lab_pin.sym} 2780 300 0 1 {name=l42 lab=pv}
+C {lab_pin.sym} 2820 270 0 0 {name=l43 lab=vdda}
+C {lab_pin.sym} 2820 300 0 0 {name=l44 lab=vdda}
+T {mirror diode} 2860 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 300 0 0 {name=MPW l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 0 {name=l45 lab=vcm}
+C {lab_pin.sym} 3480 300 0 1 {name=l46 lab=pv}
+C {lab_pin.sym} 3520 270 0 0 {name=l47 lab=vdda}
+C {lab_pin.sym} 3520 300 0 0 {name=l48 lab=vdda}
+T {10 uA into the VCM resistor} 3560 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RV w=2u l=190u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l49 lab=vcm}
+C {lab_pin.sym} 0 630 0 0 {name=l50 lab=vss}
+T {130 kOhm, 1.3 V at 10 uA} 60 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CV model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 570 0 0 {name=l51 lab=vcm}
+C {lab_pin.sym} 700 630 0 0 {name=l52 lab=vss}
+T {5 pF holds vcm against switch kicks} 760 540 0 0 0.25 0.25 {}
