@@ -1,26 +1,32 @@
-* lacspin_core: the analog channel, with one buffer and level shifter a control
-.subckt lacspin_core vdda vss vddd iref plate_a plate_b plate_c plate_d outp outn
-+ b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
+* lacspin channel above the leaves: the analog part, its control drivers, and the core that joins them
+
+* analog part; the loop-test joins (fbp/fbn, cm1o/cm1i, cm2o/cm2i, gip/gin, gqp/gqn, rst_q) meet in lacspin_core
+.subckt lacspin_analog vdda vss iref plate_a plate_b plate_c plate_d outp outn
++ fbp fbn cm1o cm1i cm2o cm2i vip vin gip gin vqp vqn gqp gqn
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_rst_q h_en h_enn
 
 * bias and plate drive
 xbias vdda vss iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
 xspin vdda vss ib_spin plate_a plate_b plate_c plate_d inp inn h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 spin
 
 * amplifier
-xstage1 vdda vss ib_s1 vcm inp inn outp outn o1p o1n vg2 ifip ifin ifqp ifqn dump
-+ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie stage1
-xstage2 vdda vss ib_s2 vcm o1p o1n outp outn vg2 stage2
+xstage1 vdda vss ib_s1 vcm inp inn fbp fbn o1p o1n vg2 ifip ifin ifqp ifqn dump
++ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie cm1o cm1i stage1
+xstage2 vdda vss ib_s2 vcm o1p o1n outp outn vg2 cm2o cm2i stage2
 
 * ripple reduction loop
 xsense vdda vss ib_sense vcm outp outn h_c h_cn h_q h_qn iip iin iqp iqn rrl_sense
 xint_i vdda vss ib_int_i vcm iip iin vip vin h_irst rrl_int
-xint_q vdda vss ib_int_q vcm iqp iqn vqp vqn h_irst rrl_int
+xint_q vdda vss ib_int_q vcm iqp iqn vqp vqn h_rst_q rrl_int
 * A positive output offset lowers vip, which must raise the current into ifip:
 * each gm's outn feeds the side-1 folded node.
-xgm_i vdda vss ib_gm_i vip vin ifin ifip dump h_en h_enn rrl_gm
-xgm_q vdda vss ib_gm_q vqp vqn ifqn ifqp dump h_en h_enn rrl_gm
+xgm_i vdda vss ib_gm_i gip gin ifin ifip dump h_en h_enn rrl_gm
+xgm_q vdda vss ib_gm_q gqp gqn ifqn ifqp dump h_en h_enn rrl_gm
+.ends lacspin_analog
 
-* controls: standard-cell buffer, then level shifter to vdda
+* control drivers: standard-cell buffer, then level shifter to vdda
+.subckt lacspin_ctrl vdda vss vddd b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_en h_enn
 xbuf_b1 l_b1 b1 vddd vss sg13g2_buf_1
 xls_b1 vddd vdda vss l_b1 h_b1 sg13g2_LevelUp
 xbuf_b2 l_b2 b2 vddd vss sg13g2_buf_1
@@ -65,4 +71,14 @@ xbuf_en l_en en vddd vss sg13g2_buf_1
 xls_en vddd vdda vss l_en h_en sg13g2_LevelUp
 xbuf_enn l_enn enn vddd vss sg13g2_buf_1
 xls_enn vddd vdda vss l_enn h_enn sg13g2_LevelUp
+.ends lacspin_ctrl
+
+* core: controls at vddd logic levels, every loop closed
+.subckt lacspin_core vdda vss vddd iref plate_a plate_b plate_c plate_d outp outn
++ b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
+xctrl vdda vss vddd b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_en h_enn lacspin_ctrl
+xanalog vdda vss iref plate_a plate_b plate_c plate_d outp outn
++ outp outn cm1 cm1 cm2 cm2 vip vin vip vin vqp vqn vqp vqn
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_irst h_en h_enn lacspin_analog
 .ends lacspin_core

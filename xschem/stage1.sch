@@ -30,6 +30,8 @@ C {ipin.sym} -400 840 0 0 {name=p22 lab=fan}
 C {ipin.sym} -400 880 0 0 {name=p23 lab=fb}
 C {ipin.sym} -400 920 0 0 {name=p24 lab=fbn}
 C {ipin.sym} -400 960 0 0 {name=p25 lab=tie}
+C {opin.sym} -400 1000 0 0 {name=p26 lab=cmo}
+C {ipin.sym} -400 1040 0 0 {name=p27 lab=cmi}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CIN1A model=cap_cmim w=66.6u l=66.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=g1}
@@ -182,25 +184,25 @@ C {lab_pin.sym} 3480 1200 0 1 {name=l90 lab=r2}
 C {lab_pin.sym} 3520 1170 0 0 {name=l91 lab=k2}
 C {lab_pin.sym} 3520 1200 0 0 {name=l92 lab=vdda}
 T {back-to-back half} 3560 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP1A l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MP1A l=2u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1530 0 0 {name=l93 lab=ifip}
 C {lab_pin.sym} -20 1500 0 1 {name=l94 lab=g1}
 C {lab_pin.sym} 20 1470 0 0 {name=l95 lab=ts}
 C {lab_pin.sym} 20 1500 0 0 {name=l96 lab=vdda}
-T {gm1 0.9 mS at 50 uA, gate area under Cin/8} 60 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1500 0 0 {name=MP1B l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2000 um2 a side for 1/f, 4.2 pF gate under Cin/8} 60 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1500 0 0 {name=MP1B l=2u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1530 0 0 {name=l97 lab=ifip}
 C {lab_pin.sym} 680 1500 0 1 {name=l98 lab=g1}
 C {lab_pin.sym} 720 1470 0 0 {name=l99 lab=ts}
 C {lab_pin.sym} 720 1500 0 0 {name=l100 lab=vdda}
 T {second unit of side 1} 760 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1500 0 0 {name=MP2A l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1500 0 0 {name=MP2A l=2u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1530 0 0 {name=l101 lab=ifin}
 C {lab_pin.sym} 1380 1500 0 1 {name=l102 lab=g2}
 C {lab_pin.sym} 1420 1470 0 0 {name=l103 lab=ts}
 C {lab_pin.sym} 1420 1500 0 0 {name=l104 lab=vdda}
 T {side 2} 1460 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MP2B l=1u w=400u ng=40 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MP2B l=2u w=500u ng=50 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1530 0 0 {name=l105 lab=ifin}
 C {lab_pin.sym} 2080 1500 0 1 {name=l106 lab=g2}
 C {lab_pin.sym} 2120 1470 0 0 {name=l107 lab=ts}
@@ -224,43 +226,43 @@ C {lab_pin.sym} -20 1800 0 1 {name=l118 lab=ib}
 C {lab_pin.sym} 20 1770 0 0 {name=l119 lab=vdda}
 C {lab_pin.sym} 20 1800 0 0 {name=l120 lab=vdda}
 T {10 uA into the sink bias diode} 60 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 1800 0 0 {name=MNB l=4u w=10u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1800 0 0 {name=MNB l=16u w=12.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1770 0 0 {name=l121 lab=vbn}
 C {lab_pin.sym} 680 1800 0 1 {name=l122 lab=vbn}
 C {lab_pin.sym} 720 1830 0 0 {name=l123 lab=vss}
 C {lab_pin.sym} 720 1800 0 0 {name=l124 lab=vss}
-T {sink bias diode} 760 1740 0 0 0.25 0.25 {}
+T {sink bias diode, 1/6.5 of a sink} 760 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MPC l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 1830 0 0 {name=l125 lab=vcn}
 C {lab_pin.sym} 1380 1800 0 1 {name=l126 lab=ib}
 C {lab_pin.sym} 1420 1770 0 0 {name=l127 lab=vdda}
 C {lab_pin.sym} 1420 1800 0 0 {name=l128 lab=vdda}
 T {5 uA for the cascode bias} 1460 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MNC l=4u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1800 0 0 {name=MNC l=4u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 1770 0 0 {name=l129 lab=vcn}
 C {lab_pin.sym} 2080 1800 0 1 {name=l130 lab=vcn}
 C {lab_pin.sym} 2120 1830 0 0 {name=l131 lab=vss}
 C {lab_pin.sym} 2120 1800 0 0 {name=l132 lab=vss}
-T {high Vgs sets vcn near 1.2 V} 2160 1740 0 0 0.25 0.25 {}
+T {high Vgs sets vcn near 1.3 V} 2160 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1800 0 0 {name=MNP l=4u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1770 0 0 {name=l133 lab=vcp}
 C {lab_pin.sym} 2780 1800 0 1 {name=l134 lab=vbn}
 C {lab_pin.sym} 2820 1830 0 0 {name=l135 lab=vss}
 C {lab_pin.sym} 2820 1800 0 0 {name=l136 lab=vss}
 T {5 uA for the PMOS cascode bias} 2860 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1800 0 0 {name=MPP l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1800 0 0 {name=MPP l=4u w=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 1830 0 0 {name=l137 lab=vcp}
 C {lab_pin.sym} 3480 1800 0 1 {name=l138 lab=vcp}
 C {lab_pin.sym} 3520 1770 0 0 {name=l139 lab=vdda}
 C {lab_pin.sym} 3520 1800 0 0 {name=l140 lab=vdda}
-T {high Vsg puts vcp near 1.6 V} 3560 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MNS1 l=4u w=65u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {high Vsg puts vcp near 1.4 V} 3560 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MNS1 l=16u w=82u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 0 {name=l141 lab=ifip}
 C {lab_pin.sym} -20 2100 0 1 {name=l142 lab=vbn}
 C {lab_pin.sym} 20 2130 0 0 {name=l143 lab=vss}
 C {lab_pin.sym} 20 2100 0 0 {name=l144 lab=vss}
-T {65 uA: 50 from the pair, 15 to the branch} 60 2040 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 2100 0 0 {name=MNS2 l=4u w=65u ng=5 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {65 uA, 0.45 V overdrive and 1300 um2 keep its 1/f low} 60 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 2100 0 0 {name=MNS2 l=16u w=82u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 2070 0 0 {name=l145 lab=ifin}
 C {lab_pin.sym} 680 2100 0 1 {name=l146 lab=vbn}
 C {lab_pin.sym} 720 2130 0 0 {name=l147 lab=vss}
@@ -326,15 +328,15 @@ C {lab_pin.sym} 3480 2400 0 1 {name=l186 lab=vcn}
 C {lab_pin.sym} 3520 2430 0 0 {name=l187 lab=hp}
 C {lab_pin.sym} 3520 2400 0 0 {name=l188 lab=vss}
 T {cascode side 2} 3560 2340 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MS1 l=2u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 2700 0 0 {name=MS1 l=12u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2730 0 0 {name=l189 lab=u1}
-C {lab_pin.sym} -20 2700 0 1 {name=l190 lab=vbt}
+C {lab_pin.sym} -20 2700 0 1 {name=l190 lab=cmi}
 C {lab_pin.sym} 20 2670 0 0 {name=l191 lab=vdda}
 C {lab_pin.sym} 20 2700 0 0 {name=l192 lab=vdda}
-T {15 uA, 3x the CMFB diode} 60 2640 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 2700 0 0 {name=MS2 l=2u w=15u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {15 uA, low gm and 144 um2 for 1/f, 3x the CMFB diode} 60 2640 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 2700 0 0 {name=MS2 l=12u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 2730 0 0 {name=l193 lab=u2}
-C {lab_pin.sym} 680 2700 0 1 {name=l194 lab=vbt}
+C {lab_pin.sym} 680 2700 0 1 {name=l194 lab=cmi}
 C {lab_pin.sym} 720 2670 0 0 {name=l195 lab=vdda}
 C {lab_pin.sym} 720 2700 0 0 {name=l196 lab=vdda}
 T {source side 2} 760 2640 0 0 0.25 0.25 {}
@@ -423,17 +425,17 @@ C {lab_pin.sym} 2120 3330 0 0 {name=l251 lab=vss}
 C {lab_pin.sym} 2120 3300 0 0 {name=l252 lab=vss}
 T {reference diode, balances the pairs} 2160 3240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 3300 0 0 {name=MNXM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 3270 0 0 {name=l253 lab=vbt}
+C {lab_pin.sym} 2820 3270 0 0 {name=l253 lab=cmo}
 C {lab_pin.sym} 2780 3300 0 1 {name=l254 lab=cx}
 C {lab_pin.sym} 2820 3330 0 0 {name=l255 lab=vss}
 C {lab_pin.sym} 2820 3300 0 0 {name=l256 lab=vss}
 T {5 uA into the source bias} 2860 3240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 3300 0 0 {name=MPD l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 3330 0 0 {name=l257 lab=vbt}
-C {lab_pin.sym} 3480 3300 0 1 {name=l258 lab=vbt}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 3300 0 0 {name=MPD l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 3330 0 0 {name=l257 lab=cmo}
+C {lab_pin.sym} 3480 3300 0 1 {name=l258 lab=cmo}
 C {lab_pin.sym} 3520 3270 0 0 {name=l259 lab=vdda}
 C {lab_pin.sym} 3520 3300 0 0 {name=l260 lab=vdda}
-T {source bias diode} 3560 3240 0 0 0.25 0.25 {}
+T {source bias diode; cmo joins cmi at the level above, a loop-test point} 3560 3240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 3600 0 0 {name=MND l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 3570 0 0 {name=l261 lab=dump}
 C {lab_pin.sym} -20 3600 0 1 {name=l262 lab=dump}

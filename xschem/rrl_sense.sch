@@ -1,0 +1,159 @@
+v {xschem version=3.4.8RC file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {rrl_sense: 1/101 attenuator, weak-inversion PMOS pairs, output choppers c and q, 30 nS a pair} 0 -200 0 0 0.6 0.6 {}
+C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
+C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
+C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -400 160 0 0 {name=p5 lab=inp}
+C {ipin.sym} -400 200 0 0 {name=p6 lab=inn}
+C {ipin.sym} -400 240 0 0 {name=p7 lab=c}
+C {ipin.sym} -400 280 0 0 {name=p8 lab=cn}
+C {ipin.sym} -400 320 0 0 {name=p9 lab=q}
+C {ipin.sym} -400 360 0 0 {name=p10 lab=qn}
+C {opin.sym} -400 400 0 0 {name=p11 lab=iip}
+C {opin.sym} -400 440 0 0 {name=p12 lab=iin}
+C {opin.sym} -400 480 0 0 {name=p13 lab=iqp}
+C {opin.sym} -400 520 0 0 {name=p14 lab=iqn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 1 {name=l2 lab=ib}
+C {lab_pin.sym} 20 -30 0 0 {name=l3 lab=vdda}
+C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdda}
+T {reference diode, 5 uA from ib} 60 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=RA1 w=0.5u l=31u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 700 -30 0 0 {name=l5 lab=inp}
+C {lab_pin.sym} 700 30 0 0 {name=l6 lab=ap}
+T {1 MOhm arm: 0.9 uA at 1.8 V differential} 760 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=RA2 w=0.5u l=6.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1400 -30 0 0 {name=l7 lab=ap}
+C {lab_pin.sym} 1400 30 0 0 {name=l8 lab=an}
+T {21 kOhm: attenuation 1/95, +-19 mV at the pairs} 1460 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=RA3 w=0.5u l=31u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 2100 -30 0 0 {name=l9 lab=an}
+C {lab_pin.sym} 2100 30 0 0 {name=l10 lab=inn}
+T {1 MOhm arm, matched to RA1} 2160 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MTI l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 0 {name=l11 lab=si}
+C {lab_pin.sym} 2780 0 0 1 {name=l12 lab=ib}
+C {lab_pin.sym} 2820 -30 0 0 {name=l13 lab=vdda}
+C {lab_pin.sym} 2820 0 0 0 {name=l14 lab=vdda}
+T {in-phase tail 0.6 uA (1/8 of ref)} 2860 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=MTQ l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 30 0 0 {name=l15 lab=sq}
+C {lab_pin.sym} 3480 0 0 1 {name=l16 lab=ib}
+C {lab_pin.sym} 3520 -30 0 0 {name=l17 lab=vdda}
+C {lab_pin.sym} 3520 0 0 0 {name=l18 lab=vdda}
+T {quadrature tail, matched to MTI} 3560 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=l19 lab=nref}
+C {lab_pin.sym} -20 300 0 1 {name=l20 lab=ib}
+C {lab_pin.sym} 20 270 0 0 {name=l21 lab=vdda}
+C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vdda}
+T {0.6 uA into the sink diode, copies the tail} 60 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MND l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 0 {name=l23 lab=nref}
+C {lab_pin.sym} 680 300 0 1 {name=l24 lab=nref}
+C {lab_pin.sym} 720 330 0 0 {name=l25 lab=vss}
+C {lab_pin.sym} 720 300 0 0 {name=l26 lab=vss}
+T {sink reference diode, strong inversion} 760 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MI1 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 330 0 0 {name=l27 lab=d1i}
+C {lab_pin.sym} 1380 300 0 1 {name=l28 lab=ap}
+C {lab_pin.sym} 1420 270 0 0 {name=l29 lab=si}
+C {lab_pin.sym} 1420 300 0 0 {name=l30 lab=si}
+T {in-phase pair, weak inversion, 320 um2: 0.36 mV offset} 1460 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 300 0 0 {name=MI2 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 330 0 0 {name=l31 lab=d2i}
+C {lab_pin.sym} 2080 300 0 1 {name=l32 lab=an}
+C {lab_pin.sym} 2120 270 0 0 {name=l33 lab=si}
+C {lab_pin.sym} 2120 300 0 0 {name=l34 lab=si}
+T {in-phase pair, matched to MI1} 2160 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 300 0 0 {name=MQ1 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 330 0 0 {name=l35 lab=d1q}
+C {lab_pin.sym} 2780 300 0 1 {name=l36 lab=ap}
+C {lab_pin.sym} 2820 270 0 0 {name=l37 lab=sq}
+C {lab_pin.sym} 2820 300 0 0 {name=l38 lab=sq}
+T {quadrature pair, as MI1} 2860 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 300 0 0 {name=MQ2 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 0 {name=l39 lab=d2q}
+C {lab_pin.sym} 3480 300 0 1 {name=l40 lab=an}
+C {lab_pin.sym} 3520 270 0 0 {name=l41 lab=sq}
+C {lab_pin.sym} 3520 300 0 0 {name=l42 lab=sq}
+T {quadrature pair, as MI1} 3560 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSI1 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 0 {name=l43 lab=d1i}
+C {lab_pin.sym} -20 600 0 1 {name=l44 lab=nref}
+C {lab_pin.sym} 20 630 0 0 {name=l45 lab=vss}
+C {lab_pin.sym} 20 600 0 0 {name=l46 lab=vss}
+T {sink half the tail before the chopper, 0.5% match} 60 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 0 {name=MSI2 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 570 0 0 {name=l47 lab=d2i}
+C {lab_pin.sym} 680 600 0 1 {name=l48 lab=nref}
+C {lab_pin.sym} 720 630 0 0 {name=l49 lab=vss}
+C {lab_pin.sym} 720 600 0 0 {name=l50 lab=vss}
+T {sink half the tail before the chopper, 0.5% match} 760 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MSQ1 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 570 0 0 {name=l51 lab=d1q}
+C {lab_pin.sym} 1380 600 0 1 {name=l52 lab=nref}
+C {lab_pin.sym} 1420 630 0 0 {name=l53 lab=vss}
+C {lab_pin.sym} 1420 600 0 0 {name=l54 lab=vss}
+T {sink half the tail before the chopper, 0.5% match} 1460 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MSQ2 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 570 0 0 {name=l55 lab=d2q}
+C {lab_pin.sym} 2080 600 0 1 {name=l56 lab=nref}
+C {lab_pin.sym} 2120 630 0 0 {name=l57 lab=vss}
+C {lab_pin.sym} 2120 600 0 0 {name=l58 lab=vss}
+T {sink half the tail before the chopper, 0.5% match} 2160 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MCI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 0 {name=l59 lab=iip}
+C {lab_pin.sym} 2780 600 0 1 {name=l60 lab=c}
+C {lab_pin.sym} 2820 630 0 0 {name=l61 lab=d2i}
+C {lab_pin.sym} 2820 600 0 0 {name=l62 lab=vss}
+T {chopper c straight, small for charge} 2860 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 600 0 0 {name=MCI2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 570 0 0 {name=l63 lab=iin}
+C {lab_pin.sym} 3480 600 0 1 {name=l64 lab=c}
+C {lab_pin.sym} 3520 630 0 0 {name=l65 lab=d1i}
+C {lab_pin.sym} 3520 600 0 0 {name=l66 lab=vss}
+T {chopper c straight} 3560 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MCI3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 0 {name=l67 lab=iin}
+C {lab_pin.sym} -20 900 0 1 {name=l68 lab=cn}
+C {lab_pin.sym} 20 930 0 0 {name=l69 lab=d2i}
+C {lab_pin.sym} 20 900 0 0 {name=l70 lab=vss}
+T {chopper c crossed} 60 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=MCI4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 870 0 0 {name=l71 lab=iip}
+C {lab_pin.sym} 680 900 0 1 {name=l72 lab=cn}
+C {lab_pin.sym} 720 930 0 0 {name=l73 lab=d1i}
+C {lab_pin.sym} 720 900 0 0 {name=l74 lab=vss}
+T {chopper c crossed} 760 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MCQ1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 870 0 0 {name=l75 lab=iqp}
+C {lab_pin.sym} 1380 900 0 1 {name=l76 lab=q}
+C {lab_pin.sym} 1420 930 0 0 {name=l77 lab=d2q}
+C {lab_pin.sym} 1420 900 0 0 {name=l78 lab=vss}
+T {chopper q straight} 1460 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MCQ2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 870 0 0 {name=l79 lab=iqn}
+C {lab_pin.sym} 2080 900 0 1 {name=l80 lab=q}
+C {lab_pin.sym} 2120 930 0 0 {name=l81 lab=d1q}
+C {lab_pin.sym} 2120 900 0 0 {name=l82 lab=vss}
+T {chopper q straight} 2160 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MCQ3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 870 0 0 {name=l83 lab=iqn}
+C {lab_pin.sym} 2780 900 0 1 {name=l84 lab=qn}
+C {lab_pin.sym} 2820 930 0 0 {name=l85 lab=d2q}
+C {lab_pin.sym} 2820 900 0 0 {name=l86 lab=vss}
+T {chopper q crossed} 2860 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 900 0 0 {name=MCQ4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3520 870 0 0 {name=l87 lab=iqp}
+C {lab_pin.sym} 3480 900 0 1 {name=l88 lab=qn}
+C {lab_pin.sym} 3520 930 0 0 {name=l89 lab=d1q}
+C {lab_pin.sym} 3520 900 0 0 {name=l90 lab=vss}
+T {chopper q crossed} 3560 840 0 0 0.25 0.25 {}
