@@ -19,10 +19,10 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # sequencer for d_cosim
-seq: build/seq/lacspin_seq_cosim.vvp
+seq: build/rtl/lacspin_seq_cosim.vvp
 
-build/seq/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
-	@mkdir -p build/seq
+build/rtl/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
+	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/lacspin_seq_cosim.sv rtl/lacspin_seq.sv
 
 # whole channel at one corner, loop on and off

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 import time
@@ -41,8 +42,10 @@ def header(root):
             files.append(Path(os.environ["SIGNOFF_NETLIST"]))
         lines = []
     else:
-        files = [root / "benches/lib/corner_tt.spice"] + sorted((root / "build/netlist").glob("*.spice"))
-        lines = [".temp 27", f".param vdd={supply('SIGNOFF_VDD', 3.3)} vddd={supply('SIGNOFF_VDDD', 1.2)}"]
+        kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref"
+        files = [root / "benches/lib/corner_tt.spice", kit / "sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+                 kit / "sg13g2_io/spice/sg13g2_io.spi"] + sorted((root / "build/netlist").glob("*.spice"))
+        lines = [".temp 25", f".param vdd={supply('SIGNOFF_VDD', 3.3)} vddd={supply('SIGNOFF_VDDD', 1.2)}"]
     files += sorted((root / "spice").glob("*.spice"))
     return "\n".join([f'.include "{path.resolve()}"' for path in files] + lines)
 
@@ -65,15 +68,21 @@ def prepare(root, template, folder):
     if missing:
         raise BenchError(f"template {template} lacks {', '.join(missing)}")
     include, init = header(root), spiceinit(root)
+    vvp = root / "build/rtl/lacspin_seq_cosim.vvp"
+    if "lacspin_seq_cosim.vvp" in text and not vvp.is_file():
+        raise BenchError(f"{vvp} is missing: build it with make seq")
     for name, run in RUNS.items():
         where = folder / name
         where.mkdir(parents=True, exist_ok=True)
         for stale in (DATA, "ngspice.log"):
             (where / stale).unlink(missing_ok=True)
         deck = (text.replace("@HEADER@", include).replace("@RRL_EN@", str(run["rrl_en"]))
-                .replace("@TSTOP@", run["tstop"]).replace("@OUT@", DATA))
+                .replace("@TSTOP@", run["tstop"]).replace("@OUT@", DATA).replace("@ROOT@", str(root.resolve())))
         (where / "channel.sp").write_text(deck)
         (where / ".spiceinit").write_text(init)
+        # ngspice lower-cases the d_cosim path, so the sequencer goes beside the deck
+        if vvp.is_file():
+            shutil.copyfile(vvp, where / vvp.name)
 
 
 def simulate(folder, ngspice, minutes, log):

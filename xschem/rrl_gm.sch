@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rrl_gm: feedback transconductor, rppd-degenerated PMOS pair, 3 uS, +-3 uA, steered to dump when en=0} 0 -200 0 0 0.6 0.6 {}
+T {rrl_gm: feedback transconductor, rppd-degenerated PMOS pair, 2 uS, +-2.3 uA, steered to dump when en=0} 0 -200 0 0 0.6 0.6 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
@@ -45,10 +45,10 @@ C {lab_pin.sym} 2780 0 0 1 {name=l18 lab=inp}
 C {lab_pin.sym} 2820 -30 0 0 {name=l19 lab=sb}
 C {lab_pin.sym} 2820 0 0 0 {name=l20 lab=sb}
 T {pair side of outn, matched to MA} 2860 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=RDEG w=0.5u l=56u model=rppd body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 3500 0 0 0 {name=RDEG w=0.5u l=84u model=rppd body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 3500 -30 0 0 {name=l21 lab=sa}
 C {lab_pin.sym} 3500 30 0 0 {name=l22 lab=sb}
-T {288 kOhm degeneration: 3 uS with 2/gm, 3 uA at 1 V} 3560 -60 0 0 0.25 0.25 {}
+T {430 kOhm degeneration: 2 uS with 2/gm, 2.3 uA at 1 V} 3560 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MSAP l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l23 lab=outp}
 C {lab_pin.sym} -20 300 0 1 {name=l24 lab=en}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rrl_sense: 1/101 attenuator, weak-inversion PMOS pairs, output choppers c and q, 30 nS a pair} 0 -200 0 0 0.6 0.6 {}
+T {rrl_sense: 1/190 attenuator, weak-inversion PMOS pairs, output choppers c and q, about 8 nS a pair} 0 -200 0 0 0.6 0.6 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
@@ -29,32 +29,32 @@ C {sg13g2_pr/rhigh.sym} 700 0 0 0 {name=RA1 w=0.5u l=31u model=rhigh body=vss sp
 C {lab_pin.sym} 700 -30 0 0 {name=l5 lab=inp}
 C {lab_pin.sym} 700 30 0 0 {name=l6 lab=ap}
 T {1 MOhm arm: 0.9 uA at 1.8 V differential} 760 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=RA2 w=0.5u l=6.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 0 0 0 {name=RA2 w=0.5u l=3.3u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l7 lab=ap}
 C {lab_pin.sym} 1400 30 0 0 {name=l8 lab=an}
-T {21 kOhm: attenuation 1/95, +-19 mV at the pairs} 1460 -60 0 0 0.25 0.25 {}
+T {10.5 kOhm: attenuation 1/190, +-9.5 mV at the pairs} 1460 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 2100 0 0 0 {name=RA3 w=0.5u l=31u model=rhigh body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 2100 -30 0 0 {name=l9 lab=an}
 C {lab_pin.sym} 2100 30 0 0 {name=l10 lab=inn}
 T {1 MOhm arm, matched to RA1} 2160 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MTI l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 0 0 0 {name=MTI l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 0 {name=l11 lab=si}
 C {lab_pin.sym} 2780 0 0 1 {name=l12 lab=ib}
 C {lab_pin.sym} 2820 -30 0 0 {name=l13 lab=vdda}
 C {lab_pin.sym} 2820 0 0 0 {name=l14 lab=vdda}
-T {in-phase tail 0.6 uA (1/8 of ref)} 2860 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=MTQ l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {in-phase tail 0.3 uA, sets the loop's unity gain near 600 Hz at tt} 2860 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=MTQ l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 30 0 0 {name=l15 lab=sq}
 C {lab_pin.sym} 3480 0 0 1 {name=l16 lab=ib}
 C {lab_pin.sym} 3520 -30 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 3520 0 0 0 {name=l18 lab=vdda}
 T {quadrature tail, matched to MTI} 3560 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTN l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 0 {name=l19 lab=nref}
 C {lab_pin.sym} -20 300 0 1 {name=l20 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=vdda}
 C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vdda}
-T {0.6 uA into the sink diode, copies the tail} 60 240 0 0 0.25 0.25 {}
+T {0.3 uA into the sink diode, copies the tail} 60 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MND l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l23 lab=nref}
 C {lab_pin.sym} 680 300 0 1 {name=l24 lab=nref}

@@ -4,7 +4,6 @@ rrl_gm leaf bench: DC transfer, full scale and dump steering
 .param enon=1
 .include ../lib/corner_tt.spice
 .include build/netlist/rrl_gm.spice
-.temp 27
 .options savecurrents=0
 
 * supply and reference

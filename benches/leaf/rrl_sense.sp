@@ -4,7 +4,6 @@ rrl_sense leaf bench: transfer over +-1.8 V and ripple gm under the 1 kHz tone
 .param tone=0
 .include ../lib/corner_tt.spice
 .include build/netlist/rrl_sense.spice
-.temp 27
 
 * supply and reference
 Vdda vdda 0 {vdd}

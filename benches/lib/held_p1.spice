@@ -23,3 +23,11 @@ rirst vddd irst 100
 ren vss en 100
 renn vddd enn 100
 .ends held_p1
+
+* the same P1 hold with the ripple loop running: integrators released, feedback currents connected
+.subckt held_p1_loop vddd vss b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
+xhold vddd vss b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst_held en_held enn_held held_p1
+rirst vss irst 100
+ren vddd en 100
+renn vss enn 100
+.ends held_p1_loop

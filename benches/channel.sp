@@ -1,0 +1,54 @@
+channel: whole channel from a supply ramp, sequencer in d_cosim, ripple loop enable @RRL_EN@
+@HEADER@
+.include "@ROOT@/benches/lib/plate.spice"
+.param t_rst=20u
+* The third clock edge after rst_n rises starts tick 1; settle ends 126 ticks later, on the
+* tick-63 edge of the second spin period, and the tone peaks there.
+.param t_release=221.33u
+.param tone_phase={90 - 360*1k*t_release}
+
+* supplies: vddd ramps first so that the level shifters' inputs are defined before vdda rises
+vddd vddd_src 0 pwl(0 0 3u {vddd})
+rvddd vddd_src vddd 1
+cvddd vddd 0 1n
+vdda vdda_src 0 pwl(0 0 5u 0 15u {vdd})
+rvdda vdda_src vdda 1
+cvdda vdda 0 1n
+iref vdda iref 10u
+
+* 640 kHz clock with 20 ns edges, reset and loop enable, each through 100 Ohm
+vclk clk_src 0 pulse(0 {vddd} 1u 20n 20n 761.25n 1.5625u)
+rclk clk_src clk 100
+vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vddd})
+rrst rst_src rst_n 100
+ven en_src 0 {@RRL_EN@*vddd}
+ren en_src rrl_en 100
+
+* plate, contact currents sensed
+xplate pa pb pc pd hall plate phase_deg={tone_phase}
+vsa ca pa 0
+vsb cb pb 0
+vsc cc pc 0
+vsd cd pd 0
+
+* channel, outputs into 10 pF
+xchan vdda 0 vddd iref clk rst_n rrl_en ca cb cc cd outp outn lacspin vvp="lacspin_seq_cosim.vvp"
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.save v(outp) v(outn) v(hall) v(xchan.xcore.h_c) v(rst_n) i(vdda) i(vddd) i(vsa) i(vsb) i(vsc) i(vsd)
+.save v(xchan.xcore.h_r1) v(xchan.xcore.h_r4) v(xchan.xcore.h_tie) v(xchan.xcore.h_fa) v(xchan.xcore.h_fb)
+.save v(xchan.xcore.xanalog.vip) v(xchan.xcore.xanalog.vin) v(xchan.xcore.xanalog.vqp) v(xchan.xcore.xanalog.vqn)
+.options method=gear reltol=1e-4 xtrtol=7
+.control
+tran 50n @TSTOP@ 0 200n
+let vout = v(outp) - v(outn)
+let iplate = (abs(i(vsa)) + abs(i(vsb)) + abs(i(vsc)) + abs(i(vsd)))/2
+set wr_singlescale
+wrdata @OUT@ vout v(hall) v(xchan.xcore.h_c) v(rst_n) i(vdda) i(vddd) iplate
+* controls and integrator outputs for the plots
+let int_i = v(xchan.xcore.xanalog.vip) - v(xchan.xcore.xanalog.vin)
+let int_q = v(xchan.xcore.xanalog.vqp) - v(xchan.xcore.xanalog.vqn)
+wrdata plot.dat vout v(xchan.xcore.h_r1) v(xchan.xcore.h_r4) v(xchan.xcore.h_tie) v(xchan.xcore.h_fa) v(xchan.xcore.h_fb) int_i int_q
+.endc
+.end
