@@ -1,13 +1,19 @@
 # lacspin build and runs
 LEAVES  := bias spin stage1 stage2 rrl_sense rrl_int rrl_gm
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all netlists seq channel test signoff clean
+.PHONY: all setup netlists seq channel test clean
 
 all: netlists seq
+
+# tools and Python packages
+setup:
+	bash scripts/setup.sh
 
 # schematics to SPICE
 netlists: $(NETLIST)

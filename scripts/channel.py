@@ -13,7 +13,11 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
-RUNS = {"on": {"rrl_en": 1, "tstop": "5.5m"}, "off": {"rrl_en": 0, "tstop": "1.5m"}}
+# The loop-on run releases settle at the tone's peak, the worst stored Hall sample for the loop.
+# The loop-off run releases at a zero crossing, so that its ripple is the plate's and the first
+# stage's own and not a start-up sample that no loop-off run could ever lose.
+RUNS = {"on": {"rrl_en": 1, "tstop": "5.5m", "release_deg": 90},
+        "off": {"rrl_en": 0, "tstop": "1.5m", "release_deg": 0}}
 TOKENS = ("@HEADER@", "@RRL_EN@", "@TSTOP@", "@OUT@")
 DATA = "channel.dat"
 FLOOR = 5e-3
@@ -77,7 +81,8 @@ def prepare(root, template, folder):
         for stale in (DATA, "ngspice.log"):
             (where / stale).unlink(missing_ok=True)
         deck = (text.replace("@HEADER@", include).replace("@RRL_EN@", str(run["rrl_en"]))
-                .replace("@TSTOP@", run["tstop"]).replace("@OUT@", DATA).replace("@ROOT@", str(root.resolve())))
+                .replace("@TSTOP@", run["tstop"]).replace("@OUT@", DATA).replace("@ROOT@", str(root.resolve()))
+                .replace("@RELEASE_DEG@", str(run.get("release_deg", 90))))
         (where / "channel.sp").write_text(deck)
         (where / ".spiceinit").write_text(init)
         # ngspice lower-cases the d_cosim path, so the sequencer goes beside the deck

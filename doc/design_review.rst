@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and the review's findings were
+fixed in the plan. A second reading of the plan raised three more cases (S1 to
+S3 below). This table records each case, what was built for it, and the run
+that covers it. "tt" runs are at the typical corner on schematics with wire
+load estimates; nothing here is extracted yet. A case whose run is not built
+yet says so and is listed in ``signoff/pending``.
+
+Severity: high breaks a binding row; medium costs margin or hides a fault;
+low is cosmetic or bench-only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 34 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix as built
+     - Covered by
+   * - O1
+     - Choppers flipping while the input capacitors float lose 1.4 to 2.7 dB of tone.
+     - high
+     - Every chopper changes on the read-close edge; the feedback stays closed through blanking (``lacspin_seq``).
+     - ``channel`` tone gain at tt; plot ``doc/plots/blanking.png``
+   * - O2
+     - A slow closed loop gives held benches the wrong loop sign.
+     - high
+     - Closed-loop bandwidth 43 kHz at tt (``gain``); each path senses with its own carrier.
+     - ``loop_rrl`` (both paths negative feedback, 88 deg at tt)
+   * - O3
+     - A plate coefficient on the arm's own voltage gives the remainder the pattern q.
+     - high
+     - The A-B arm depends on its mean potential (``benches/lib/plate.spice``).
+     - ``benches/plate.sp`` with ``scripts/plate_phases.py``: c2 part -54.6 uV, c and q parts 0 (tests/test_plate.py)
+   * - O4
+     - Noise summed at the gate hides the noise gain and the sinks' 1/f.
+     - medium
+     - Pair gate 4.75 pF a side (under Cin/8); sinks and sources sized for 1/f.
+     - ``noise`` logs each group's share: 21.3 nV/rtHz at tt, pair 1/f 17 nV/rtHz; row pending
+   * - L1
+     - Held benches with the loop running turn it into a DC servo.
+     - high
+     - ``gain`` and ``noise`` hold ``rrl_en`` low (``benches/lib/held_p1.spice``).
+     - ``gain``, ``noise``
+   * - L2
+     - The 0.7 V tone overloads a plain sense pair.
+     - high
+     - 1/190 attenuator before weak-inversion pairs, current division at the output.
+     - ``sense_leaf``: 9.5 nS, 0.25 % error over +-1.8 V, gm under the tone 0.999 of gm at rest
+   * - L3
+     - Settle switches shorting Cfb closed an unstable unity-gain loop.
+     - high
+     - Settle ties inputs and both Cfb plates to vcm with the feedback chopper open; release in three ticks.
+     - ``channel`` start-up; plot ``doc/plots/settle.png``
+   * - L4
+     - Loop unity gain an RC product falls at ss_cold.
+     - medium
+     - Sense gm from a weak-inversion pair, bias tracking the input pair's.
+     - ``loop_rrl`` at tt only; corners not run yet (pending)
+   * - L5
+     - A loop-off reference with the integrators merely reset still injects their offset.
+     - medium
+     - ``rrl_en`` low steers both feedback transconductors into ``dump`` (gm_leaf: 7 pA left).
+     - ``gm_leaf``; mismatch rows not run yet (pending)
+   * - B1
+     - The loop's gain chain did not close with a 10 uA sense pair.
+     - high
+     - Sense 9.5 nS, feedback 2.2 uS, C_int 20 pF.
+     - ``loop_rrl`` log: unity gain 838 Hz in each path at tt
+   * - B2
+     - The quadrature injection timed differently from the plate remainder.
+     - medium
+     - The c2 chopper changes on the read-close edge like every chopper.
+     - ``channel`` suppression at tt
+   * - B3
+     - No row loads the in-phase path without mismatch.
+     - medium
+     - ``suppression_mismatch`` and ``settling_mismatch`` run the bench on three seeds.
+     - not run yet (pending)
+   * - B4
+     - Settle mode formed an unchecked loop.
+     - high
+     - As L3.
+     - As L3
+   * - B5
+     - The noise budget was set at 27 C.
+     - medium
+     - The noise row runs at every corner.
+     - ``noise``: 21.3 (tt), 18.6 (ss_cold), 18.0 (ff_cold) nV/rtHz; ss_hot finds no operating point yet (pending)
+   * - R1
+     - Opening the feedback while blanked integrates branch mismatch on the Miller capacitor.
+     - high
+     - The loop stays closed through blanking with every chopper in its old phase.
+     - plot ``doc/plots/blanking.png``; mismatch seed not run yet (pending)
+   * - R2
+     - Loop sized at the hot minimum of gm1.
+     - medium
+     - Sense pairs in weak inversion on the same kind of reference as the input pair.
+     - ``loop_rrl`` at tt; corners pending
+   * - R3
+     - A one-edge settle release charges Cfb to a railed output.
+     - high
+     - Ties open at tick 63, the feedback chopper closes at tick 0 in P4's state, choppers move at tick 1.
+     - ``channel`` start-up; plot ``doc/plots/settle.png``
+   * - R4
+     - The release stores the Hall signal of that instant.
+     - medium
+     - The loop-on run releases at the tone's peak; the in-phase path cancels the sample.
+     - ``channel`` settle_periods at tt
+   * - R5
+     - The loop-off reference clips on mismatch seeds.
+     - high
+     - Output-side sources chopped by a second demodulator; the bench omits the suppression figure when the loop-off output clips.
+     - ``channel`` log; mismatch seeds pending
+   * - S1
+     - A start-up sample dominates the loop-off ripple, so the ratio passes while the plate's ripple is barely reduced.
+     - high
+     - The figure is the lower of the magnitude ratio and each quadrature's own ratio (quadratures under 5 mV loop-off are left out); the loop-off run releases at a zero crossing of the tone.
+     - ``tests/test_measure.py``; ``channel`` log at tt
+   * - S2
+     - After a long time with ``rrl_en`` low the loop lacks range when enabled.
+     - high
+     - A rising ``rrl_en`` restarts the whole settle sequence; the pseudo-resistors now sit across Cfb, so the input nodes no longer charge towards minus the offset while the loop is off.
+     - sequencer checked in a throwaway Icarus bench (the committed bench is pending); the preset-charge run is pending
+   * - S3
+     - The residual row varies only the offset the loop removes.
+     - high
+     - Not built: the residual bench will run a DC mismatch bench of ``rrl_sense`` with ``rrl_int`` and feed their error current to the model.
+     - pending (residual bench and model)

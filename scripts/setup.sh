@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Installs what the build, the benches and the tests use. Safe to run again.
+set -euo pipefail
+
+# tools from Debian where the machine lacks them
+missing=()
+for tool in make ngspice iverilog xschem; do
+  command -v "$tool" >/dev/null 2>&1 || missing+=("$tool")
+done
+if [ ${#missing[@]} -gt 0 ]; then
+  echo "setup: installing ${missing[*]} from Debian"
+  apt-get update -qq
+  DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${missing[@]}"
+fi
+
+# the sign-off command is a tool of the project's machines, not a package
+if ! command -v signoff >/dev/null 2>&1; then
+  echo "setup: the signoff command is not on PATH; it comes with the machine" >&2
+  exit 1
+fi
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "${PDK_ROOT}/ihp-sg13g2" ]; then
+  echo "setup: PDK_ROOT must point at a kit folder holding ihp-sg13g2" >&2
+  exit 1
+fi
+
+# Python packages the scripts and tests import
+python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
