@@ -1,8 +1,8 @@
 // Spinning and chopping sequencer of the lacspin channel.
 // A 6-bit tick counter splits each 64-tick spin period into four phases of 16 ticks.
 // Every output is a register of the next tick's decode, so all of them move on the
-// rising clock edge, one tick apart where an order matters (bias make-before-break,
-// read blanking, carriers on the read-close edge, the three-tick settle release).
+// rising clock edge, one tick apart where an order matters (read switches open, bias
+// make, bias break, read switches close with the carriers; the three-tick settle release).
 
 module lacspin_seq (
     input  logic clk,
@@ -80,7 +80,10 @@ module lacspin_seq (
         bias_next[phase_next] = 1'b1;
         // next phase's bias makes one tick before the boundary
         if (slot_next == 4'd15) bias_next[phase_next + 2'd1] = 1'b1;
-        if (slot_next != 4'd0 && slot_next != 4'd15) read_next[phase_next] = 1'b1;
+        // Read switches open a tick before that make: at a 90-degree rotation the new bias
+        // contacts are the old read contacts, and opening on the same edge lets the plate's
+        // step reach the input capacitors through switches that are still closing.
+        if (slot_next >= 4'd1 && slot_next <= 4'd13) read_next[phase_next] = 1'b1;
     end
 
     always_ff @(posedge clk or negedge reset_n)
