@@ -3,9 +3,9 @@ channel: whole channel from a supply ramp, sequencer in d_cosim, ripple loop ena
 .include "@ROOT@/benches/lib/plate.spice"
 .param t_rst=20u
 * The third clock edge after rst_n rises starts tick 1; settle ends 126 ticks later, on the
-* tick-63 edge of the second spin period, and the tone peaks there.
+* tick-63 edge of the second spin period. The tone's phase there is @RELEASE_DEG@ degrees.
 .param t_release=221.33u
-.param tone_phase={90 - 360*1k*t_release}
+.param tone_phase={@RELEASE_DEG@ - 360*1k*t_release}
 
 * supplies: vddd ramps first so that the level shifters' inputs are defined before vdda rises
 vddd vddd_src 0 pwl(0 0 3u {vddd})
@@ -38,8 +38,8 @@ cloadn outn 0 10p
 
 .save v(outp) v(outn) v(hall) v(xchan.xcore.h_c) v(rst_n) i(vdda) i(vddd) i(vsa) i(vsb) i(vsc) i(vsd)
 .save v(xchan.xcore.h_r1) v(xchan.xcore.h_r4) v(xchan.xcore.h_tie) v(xchan.xcore.h_fa) v(xchan.xcore.h_fb)
-.save v(xchan.xcore.xanalog.vip) v(xchan.xcore.xanalog.vin) v(xchan.xcore.xanalog.vqp) v(xchan.xcore.xanalog.vqn)
-.options method=gear reltol=1e-4 xtrtol=7
+.save v(xchan.xcore.vip) v(xchan.xcore.vin) v(xchan.xcore.vqp) v(xchan.xcore.vqn)
+.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
 .control
 tran 50n @TSTOP@ 0 200n
 let vout = v(outp) - v(outn)
@@ -47,8 +47,8 @@ let iplate = (abs(i(vsa)) + abs(i(vsb)) + abs(i(vsc)) + abs(i(vsd)))/2
 set wr_singlescale
 wrdata @OUT@ vout v(hall) v(xchan.xcore.h_c) v(rst_n) i(vdda) i(vddd) iplate
 * controls and integrator outputs for the plots
-let int_i = v(xchan.xcore.xanalog.vip) - v(xchan.xcore.xanalog.vin)
-let int_q = v(xchan.xcore.xanalog.vqp) - v(xchan.xcore.xanalog.vqn)
+let int_i = v(xchan.xcore.vip) - v(xchan.xcore.vin)
+let int_q = v(xchan.xcore.vqp) - v(xchan.xcore.vqn)
 wrdata plot.dat vout v(xchan.xcore.h_r1) v(xchan.xcore.h_r4) v(xchan.xcore.h_tie) v(xchan.xcore.h_fa) v(xchan.xcore.h_fb) int_i int_q
 .endc
 .end

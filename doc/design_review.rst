@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work, and the review's findings were
 fixed in the plan. A second reading of the plan raised three more cases (S1 to
-S3 below). This table records each case, what was built for it, and the run
+S3 below), and the first whole-channel runs found one more (T1). This table records each case, what was built for it, and the run
 that covers it. "tt" runs are at the typical corner on schematics with wire
 load estimates; nothing here is extracted yet. A case whose run is not built
 yet says so and is listed in ``signoff/pending``.
@@ -130,3 +130,8 @@ low is cosmetic or bench-only.
      - high
      - Not built: the residual bench will run a DC mismatch bench of ``rrl_sense`` with ``rrl_int`` and feed their error current to the model.
      - pending (residual bench and model)
+   * - T1
+     - Read switches opening on the bias make edge pass the plate's step to the input capacitors at the 90-degree rotations: 2.3 V jumps at the output, 0.53 V of quadrature ripple, loop-off output clipped.
+     - high
+     - Read switches open at tick 14, one tick before the make (``lacspin_seq``); note ``doc/notes/seq_read_open_hazard.rst``.
+     - loop-off ``channel`` run at tt: no jump, 0.81 V peak, not clipped

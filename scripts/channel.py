@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -21,6 +22,9 @@ RUNS = {"on": {"rrl_en": 1, "tstop": "5.5m", "release_deg": 90},
 TOKENS = ("@HEADER@", "@RRL_EN@", "@TSTOP@", "@OUT@")
 DATA = "channel.dat"
 FLOOR = 5e-3
+# A period counts as settled within 1 dB of the final ripple or within 2 mV of it at the output
+# (1.7 uV at the plate, a twentieth of the residual ripple limit).
+SETTLE_FLOOR = 2e-3
 CLIP = 1.8
 MEASURED_PERIODS = 10
 ERRORS = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
@@ -91,24 +95,29 @@ def prepare(root, template, folder):
 
 
 def simulate(folder, ngspice, minutes, log):
-    """Both runs at once, one ngspice each."""
-    started, processes = time.monotonic(), {}
+    """One ngspice run after the other, so that a bench holds one core; the time limit covers both."""
+    started, failures = time.monotonic(), []
     for name in RUNS:
+        left = minutes * 60 - (time.monotonic() - started)
+        if left <= 0:
+            failures.append(f"{name}: not started, the {minutes} minutes were used up")
+            continue
+        cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
         with open(folder / name / "ngspice.log", "w") as output:
-            processes[name] = subprocess.Popen([ngspice, "-b", "channel.sp"], cwd=folder / name,
-                                               stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    failures = []
-    for name, process in processes.items():
+            process = subprocess.Popen([ngspice, "-b", "channel.sp"], cwd=folder / name,
+                                       stdout=output, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         try:
-            code = process.wait(timeout=max(minutes * 60 - (time.monotonic() - started), 1))
+            code = process.wait(timeout=left)
         except subprocess.TimeoutExpired:
             process.kill()
             process.wait()
             failures.append(f"{name}: ngspice ran past {minutes} minutes")
             continue
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
         text = (folder / name / "ngspice.log").read_text(errors="replace")
         errors = [match.group(0).strip() for match in ERRORS.finditer(text)]
-        log(f"run {name}: ngspice exit {code}, {time.monotonic() - started:.0f} s")
+        log(f"run {name}: ngspice exit {code}, {time.monotonic() - started:.0f} s so far, "
+            f"{used.ru_utime + used.ru_stime - cpu.ru_utime - cpu.ru_stime:.0f} s of CPU")
         if code != 0:
             failures.append(f"{name}: ngspice exited with {code}")
         elif errors:
@@ -156,7 +165,7 @@ def figures(folder, floor, log):
 
     # settling
     try:
-        record = measure.settle_record(on.t, on.vout, on.t_start, on.t_p1)
+        record = measure.settle_record(on.t, on.vout, on.t_start, on.t_p1, floor=SETTLE_FLOOR)
         settle = record["periods"]
         magnitudes, final = record["magnitudes"], record["final"]
     except measure.NotSettledError as error:
@@ -208,10 +217,10 @@ def main(argv=None):
     for name, (value, digits) in values.items():
         if value is not None:
             print(f"{name} = {value:.{digits}f}")
-    # a clipped reference is a judged outcome, an unsettled loop is a figure that could not be computed
+    # A clipped reference or a loop that never settles leaves its figure out, and signoff fails that
+    # row; the other figures of the same runs still stand.
     if values["settle_periods"][0] is None:
         print("channel: the ripple never settled; see channel.log", file=sys.stderr)
-        return 1
     return 0
 
 

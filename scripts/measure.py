@@ -14,6 +14,7 @@ TONE = 1e3
 SPIN_HARMONICS = (1, 2, 3, 5, 7, 9, 11, 13, 15)
 POINTS_PER_PERIOD = 2000
 SAMPLES_PER_PERIOD = 20
+TONE_HARMONICS = 5
 CHANNEL_VECTORS = ("vout", "vhall", "carrier", "rst_n", "i_vdda", "i_vddd", "i_plate")
 
 
@@ -190,8 +191,13 @@ def suppression(off, on, floor):
     }
 
 
-def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=TONE, tolerance_db=1.0):
+def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=TONE, tolerance_db=1.0,
+                  floor=0.0):
     """Per-period 10 kHz magnitudes from the first P1 at or after t_start, and the settling count.
+
+    A period is settled when its magnitude lies within tolerance_db of the final one, or within floor
+    of it: a loop that cancels the ripple down to the per-period measurement's own scatter has a final
+    value that no band in dB can hold.
 
     The tone is fitted once over the final periods (jointly with DC, drift and the spin harmonics) and
     subtracted from the whole record. Each period then gets its own DC and spin harmonics, which are
@@ -217,12 +223,13 @@ def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=T
     grid = first + (np.arange(count * per_period) + 0.5) * period / per_period
     values = np.interp(grid, t, v)
 
-    # tone from the final periods
+    # tone and its first harmonics from the final periods
     tail = slice((count - final_periods) * per_period, None)
-    tone = _tone_columns(grid, f)
+    tone = [column for n in range(1, TONE_HARMONICS + 1) for column in _tone_columns(grid, n * f)]
     spin = _spin_columns(grid, t_p1, period)
     coefficients = _fit(_drift_columns(grid[tail]) + [c[tail] for c in tone + spin], values[tail])
-    values = (values - coefficients[2] * tone[0] - coefficients[3] * tone[1]).reshape(count, per_period)
+    values = values - sum(k * column for k, column in zip(coefficients[2:2 + len(tone)], tone))
+    values = values.reshape(count, per_period)
 
     # drift from neighbouring means
     local = grid[:per_period]
@@ -237,8 +244,11 @@ def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=T
     final = float(np.mean(magnitudes[-final_periods:]))
     if final <= 0:
         raise ValueError("final 10 kHz component is zero")
+    floor = _scalar(floor, "floor")
+    if floor < 0:
+        raise ValueError("floor must not be negative")
     with np.errstate(divide="ignore"):
-        inside = np.abs(20 * np.log10(magnitudes / final)) <= tolerance_db
+        inside = (np.abs(20 * np.log10(magnitudes / final)) <= tolerance_db) | (np.abs(magnitudes - final) <= floor)
     settled = count
     while settled > 0 and inside[settled - 1]:
         settled -= 1
@@ -254,9 +264,9 @@ def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=T
     }
 
 
-def settle_periods(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=TONE, tolerance_db=1.0):
+def settle_periods(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=TONE, tolerance_db=1.0, floor=0.0):
     """Periods from t_start to the start of the first period from which every period stays within 1 dB of final."""
-    return settle_record(t, v, t_start, t_p1, period, final_periods, f, tolerance_db)["periods"]
+    return settle_record(t, v, t_start, t_p1, period, final_periods, f, tolerance_db, floor)["periods"]
 
 
 def power_mw(t, i_vdda, i_vddd, vdda, vddd, i_plate, t0, t1):

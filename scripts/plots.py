@@ -58,40 +58,31 @@ def main():
     # one P4 to P1 boundary in the loop-on run, late in the record
     closes = edges(t_on, on["r1"])
     close = closes[closes > t_on[-1] - 0.5e-3][0]
-    keep = (t_on > close - 4 * TICK) & (t_on < close + 3 * TICK)
-    figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    zero = close * 1e6
-    axes[0].plot(t_on[keep] * 1e6 - zero, on["vout"][keep], lw=0.8)
-    axes[0].set_ylabel("vout (V)")
-    for name, shift in (("r4", 0), ("r1", 4), ("fa", 8), ("fb", 12)):
-        axes[1].plot(t_on[keep] * 1e6 - zero, on[name][keep] + shift, lw=0.8, label=name)
-    axes[1].set_ylabel("controls at 3.3 V, offset")
-    axes[1].set_xlabel("time from the P1 read-close edge (us)")
-    axes[1].legend(fontsize=7, ncol=4)
-    for axis in axes:
-        axis.grid(alpha=0.3)
-    figure.suptitle(f"One blanking interval, loop on ({note})", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out / "blanking.png", dpi=110)
+    window(t_on, on, close, -4 * TICK, 3 * TICK, ("r4", "r1", "fa", "fb"), "time from the P1 read-close edge (us)",
+           f"One blanking interval, loop on ({note})", out / "blanking.png")
 
     # the three-tick settle release
     release = edges(t_on, on["tie"], rising=False)[0]
-    keep = (t_on > release - 3 * TICK) & (t_on < release + 40e-6)
+    window(t_on, on, release, -3 * TICK, 40e-6, ("tie", "fb", "fa"), "time from the ties opening (us)",
+           f"Settle release: ties, feedback chopper in P4, then P1 ({note})", out / "settle.png")
+
+
+def window(t, run, zero, before, after, controls, xlabel, title, path):
+    """Output above, controls (offset by 4 V each) below, around the time zero."""
+    keep = (t > zero + before) & (t < zero + after)
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharex=True)
-    zero = release * 1e6
-    axes[0].plot(t_on[keep] * 1e6 - zero, on["vout"][keep], lw=0.8)
+    axes[0].plot((t[keep] - zero) * 1e6, run["vout"][keep], lw=0.8)
     axes[0].set_ylabel("vout (V)")
-    for name, shift in (("tie", 0), ("fb", 4), ("fa", 8)):
-        axes[1].plot(t_on[keep] * 1e6 - zero, on[name][keep] + shift, lw=0.8, label=name)
+    for shift, name in enumerate(controls):
+        axes[1].plot((t[keep] - zero) * 1e6, run[name][keep] + 4 * shift, lw=0.8, label=name)
     axes[1].set_ylabel("controls at 3.3 V, offset")
-    axes[1].set_xlabel("time from the ties opening (us)")
-    axes[1].legend(fontsize=7, ncol=3)
+    axes[1].set_xlabel(xlabel)
+    axes[1].legend(fontsize=7, ncol=len(controls))
     for axis in axes:
         axis.grid(alpha=0.3)
-    figure.suptitle(f"Settle release: ties, feedback chopper in P4, then P1 ({note})", fontsize=8)
+    figure.suptitle(title, fontsize=8)
     figure.tight_layout()
-    figure.savefig(out / "settle.png", dpi=110)
-
+    figure.savefig(path, dpi=110)
 
 if __name__ == "__main__":
     main()

@@ -97,8 +97,9 @@ def test_clipped_reference_omits_suppression(bench):
     assert "loop-off output clips" in log
 
 
-def test_unsettled_loop_fails(bench):
+def test_unsettled_loop_omits_settling(bench):
     done, figures, log = bench("never_settles")
-    assert done.returncode != 0
+    assert done.returncode == 0, done.stderr
     assert "settle_periods" not in figures
+    assert "tone_gain_db" in figures
     assert "settle_periods omitted" in log

@@ -176,6 +176,27 @@ def test_settle_never(t):
         measure.settle_periods(t, v, first - 0.3 * PERIOD, T_P1)
 
 
+def test_settle_floor_holds_a_scattered_final(t):
+    first = T_P1 + 2 * PERIOD
+    # cancelled to about 1 mV with 0.2 to 1.7 mV of scatter from period to period
+    tail = [1.1, 0.2, 1.2, 1.6, 1.3, 0.5, 0.6, 1.4, 1.7, 1.4] * 4
+    v = settle_signal(t, [300, 150, 80, 40, 20, 10, 5, 3.5] + tail, first)
+    with pytest.raises(measure.NotSettledError):
+        measure.settle_periods(t, v, first - 0.3 * PERIOD, T_P1)
+    # as fundamentals, 3.5 mV of square is 4.5 mV against a 1.3 mV final: out of a 2 mV floor,
+    # while the scatter stays within 1.1 mV of the final
+    assert measure.settle_periods(t, v, first - 0.3 * PERIOD, T_P1, floor=2e-3) == pytest.approx(8.3, abs=1e-6)
+    # a floor half as wide leaves the scatter out
+    with pytest.raises(measure.NotSettledError):
+        measure.settle_periods(t, v, first - 0.3 * PERIOD, T_P1, floor=1e-3)
+
+
+def test_settle_negative_floor_fails(t):
+    v = settle_signal(t, SETTLING, T_P1 + 2 * PERIOD)
+    with pytest.raises(ValueError):
+        measure.settle_periods(t, v, T_P1 + 1.7 * PERIOD, T_P1, floor=-1e-3)
+
+
 def test_settle_record_too_short(t):
     v = settle_signal(t, SETTLING, T_P1)
     with pytest.raises(ValueError):

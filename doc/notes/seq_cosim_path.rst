@@ -8,8 +8,9 @@ file under a path with capitals is not found. The run then carries on with
 every sequencer output held low, and ngspice still exits with 0 after the
 message ``Unable to open input file``.
 
-``spice/lacspin_seq_cosim.spice`` therefore takes the path as its ``vvp``
-parameter, defaulting to ``$ROOT/build/rtl/lacspin_seq_cosim.vvp``. That
-default only works when the project root's path is all lower case. A bench
-that uses the sequencer should check that the outputs toggle, so a missing vvp
-fails the run instead of passing silently.
+Fix: ``spice/lacspin_seq_cosim.spice`` takes the path as its ``vvp``
+parameter. The channel runner (``scripts/channel.py``) copies the compiled
+sequencer beside each deck and passes the bare file name, so the project's
+own path never reaches the model line. The runner fails when the vvp is
+missing, and ``scripts/measure.py`` fails when the carrier never toggles, so a
+sequencer that did not load cannot pass silently.

@@ -16,7 +16,8 @@ T_RST = T_P1 + 1.75 * PERIOD
 GAIN_DB = 59.5
 RIPPLE_OFF = (20e-3, 56e-3)
 FINAL_RATIO = (100.0, 50.0)
-SETTLE = 8 + 0.25
+# 1.45 mV final, 25 times that decaying by half a period: within the runner's 2 mV floor from k = 5
+SETTLE = 5 + 0.25
 I_VDDA, I_VDDD, I_PLATE = 520e-6, 15e-6, 200e-6
 
 
@@ -28,7 +29,7 @@ def record(stop, loop_on, mode):
     if loop_on:
         count = int(stop / PERIOD) + 2
         if mode == "never_settles":
-            shape = [0.93 ** k for k in range(count)]
+            shape = [5 * (1 + 0.9 * (-1) ** k) for k in range(count)]
         else:
             shape = [1 + 25 * 0.5 ** k for k in range(count)]
         scale = staircase(t, first, shape)

@@ -1,0 +1,96 @@
+# lacspin
+
+Lacspin is a current-spun Hall plate read-out channel in IHP SG13G2. A switch
+matrix spins a 200 uA plate bias every 25 us, a capacitively coupled chopper
+amplifier gives 60 dB from plate to output, and a ripple reduction loop
+cancels the 10 kHz ripple that the chopped offsets leave. A SystemVerilog
+sequencer runs the spinning, the choppers and the loop's start-up. The analog
+leaves are xschem schematics on the kit's 3.3 V devices; the levels above them
+are hand-written SPICE.
+
+```
+ iref ─► bias ─┬─ vcm and reference currents to every block
+               │
+ plate A..D ◄─► spin ─► inp/inn ─► stage1 ──────────► stage2 ─┬─► outp/outn (10 pF each)
+  (bench)      200 uA   Cin 40 pF  folded cascode      Miller   │
+                          ▲        demodulator at the  CS stage │
+                          │        folded nodes                 │
+                          └── Cfb 40 fF ◄── feedback chopper ◄──┤
+                                      ▲ in-phase  ▲ quadrature  │
+                                    rrl_gm      rrl_gm (c2)     │
+                                      ▲           ▲             │
+                                    rrl_int     rrl_int ◄── rrl_sense (c, q)
+ clk, rst_n, rrl_en ─► lacspin_seq (d_cosim) ─► buffers ─► LevelUp ─► 22 switch controls
+```
+
+## Results
+
+Every figure below comes from a schematic simulation with junction areas and
+the kit's wire-load estimates (`cparasitic`) on the nets that matter; nothing
+is extracted yet. Runs are `signoff run signoff/lacspin.toml` (the benches it
+names) unless stated.
+
+| row | limit | figure at tt | run |
+|---|---|---|---|
+| gain | 59 to 61 dB | 59.85 dB | `gain` (AC, P1 held) |
+| function_tt | 59 to 61 dB | RESULT_TONE | `channel`, loop on |
+| suppression | at least 30 dB | RESULT_SUPP | `channel`, loop off over loop on |
+| settling | at most 40 periods | RESULT_SETTLE | `channel`, loop on |
+| power | at most 1.8 mW | RESULT_POWER | `channel`, loop on, plate current excluded |
+| noise | at most 20 nV/rtHz | 21.3 nV/rtHz (estimate) | `noise` (.noise, P1 held) |
+| pm_amp | at least 55 deg | 90 deg | `loop_amp` |
+| pm_cm1 | at least 55 deg | 97 deg | `loop_cm1` |
+| pm_cm2 | at least 55 deg | 84 deg | `loop_cm2` |
+| pm_int | at least 55 deg | 90 deg | `loop_int` |
+| pm_int_cm | at least 55 deg | 94 deg | `loop_int_cm` |
+| pm_rrl | at least 55 deg | 88 deg, 838 Hz unity gain in each path | `loop_rrl` |
+
+Rows at the other corners, the mismatch rows, the residual ripple, the model
+and the logic's own benches are listed with their reasons in
+`signoff/pending`, which CI prints. The design review and the runs that cover
+each of its cases are in `doc/design_review.rst`; each design failure met on
+the way has a note in `doc/notes/`.
+
+The whole-channel bench runs two ngspice processes, loop on (5.5 ms) and loop
+off (1.5 ms). At tt the loop-on run takes RESULT_CPU of CPU on one core, over
+the plan's 12 minutes (`doc/notes/channel_cpu_time.rst`).
+
+Plots, made by `scripts/plots.py` from the tt channel run: `doc/plots/output.png`
+(output with the loop on and off), `doc/plots/blanking.png` (one blanking
+interval) and `doc/plots/settle.png` (the three-tick settle release).
+
+## Set-up on a fresh machine
+
+The whole channel at typical, loop on and loop off, printing its figures:
+
+    make setup channel
+
+The tests: the measurement scripts' unit tests, then the whole sign-off:
+
+    make setup test
+
+`make setup` installs what is missing (Debian packages for ngspice, Icarus
+Verilog and xschem; numpy, pytest and matplotlib from PyPI). The project also
+needs:
+
+- `signoff`, the project's sign-off command, on PATH. Only a last line of
+  `SIGNOFF PASS` from `signoff run signoff/lacspin.toml` counts as signed off;
+  `SIGNOFF OPEN` means that everything that failed is on the pending list.
+- The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`).
+- ngspice 45 with XSPICE and its `ivlng` library for d_cosim, and Icarus
+  Verilog 13 built with libvvp. Debian's ngspice may lack `ivlng`; the
+  machine's own build has it.
+
+## Where things are
+
+| path | content |
+|---|---|
+| `xschem/` | leaf schematics: bias, spin, stage1, stage2, rrl_sense, rrl_int, rrl_gm |
+| `spice/` | `lacspin_core` (analog part, control drivers), `lacspin` (core and sequencer), the d_cosim wrapper |
+| `rtl/` | `lacspin_seq` and its d_cosim wrapper |
+| `benches/` | ngspice decks under the locked bench names, the plate model, leaf benches |
+| `scripts/` | channel runner and measurements, plate phase check, noise grouping, plots, setup |
+| `signoff/` | the project's configuration, the locked limits (a copy) and the pending list |
+| `tests/` | unit tests, test inputs in `tests/cases/`, the planted fault in `tests/faults/` |
+| `doc/` | block ports, design review, design notes, plots |
+| `tools/sch_draw.py` | places a device list on an xschem sheet; the first cut of each leaf was placed with it, and the sheets are the sources since |
