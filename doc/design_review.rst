@@ -39,7 +39,7 @@ low is cosmetic or bench-only.
      - Noise summed at the gate hides the noise gain and the sinks' 1/f.
      - medium
      - Pair gate 4.75 pF a side (under Cin/8); sinks and sources sized for 1/f.
-     - ``noise`` logs each group's share: 21.3 nV/rtHz at tt, pair 1/f 17 nV/rtHz; row pending
+     - ``noise`` device listing grouped by ``scripts/noise_groups.py``: 21.5 nV/rtHz at tt, pair 1/f 17 nV/rtHz; row pending
    * - L1
      - Held benches with the loop running turn it into a DC servo.
      - high
@@ -59,7 +59,7 @@ low is cosmetic or bench-only.
      - Loop unity gain an RC product falls at ss_cold.
      - medium
      - Sense gm from a weak-inversion pair, bias tracking the input pair's.
-     - ``loop_rrl`` at tt only; corners not run yet (pending)
+     - ``loop_rrl`` unity gain 603 Hz (ss_hot), 859 Hz (tt), 1229 Hz (ff_cold); ss_cold finds no crossing (pending)
    * - L5
      - A loop-off reference with the integrators merely reset still injects their offset.
      - medium
@@ -89,7 +89,7 @@ low is cosmetic or bench-only.
      - The noise budget was set at 27 C.
      - medium
      - The noise row runs at every corner.
-     - ``noise``: 21.3 (tt), 18.6 (ss_cold), 18.0 (ff_cold) nV/rtHz; ss_hot finds no operating point yet (pending)
+     - ``noise``: 21.5 (tt), 26.6 (ss_hot), 18.7 (ss_cold), 18.2 (ff_cold) nV/rtHz; row pending
    * - R1
      - Opening the feedback while blanked integrates branch mismatch on the Miller capacitor.
      - high
@@ -99,7 +99,7 @@ low is cosmetic or bench-only.
      - Loop sized at the hot minimum of gm1.
      - medium
      - Sense pairs in weak inversion on the same kind of reference as the input pair.
-     - ``loop_rrl`` at tt; corners pending
+     - ``loop_rrl`` at tt, ss_hot and ff_cold; sense gm 6.7 (ss_hot) to 12.4 nS (ff_cold) in ``sense_leaf``
    * - R3
      - A one-edge settle release charges Cfb to a railed output.
      - high
