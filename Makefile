@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq channel test clean
+.PHONY: all setup netlists seq channel leaf plots test clean
 
 all: netlists seq
 
@@ -35,9 +35,20 @@ build/rtl/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
 channel: all
 	$(PYTHON) scripts/channel.py --corner $(CORNER)
 
-# unit tests, then the whole sign-off
+# leaf benches that no locked row judges: sense and feedback transconductors at tt
+leaf: all
+	signoff sim signoff/lacspin.toml sense_leaf --corner tt
+	signoff sim signoff/lacspin.toml gm_leaf --corner tt
+
+# datasheet plots from a channel run folder (default: the last make channel)
+RUN ?= build/channel/tt
+plots:
+	$(PYTHON) scripts/plots.py $(RUN)
+
+# unit tests, the leaf benches, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) leaf
 	signoff run signoff/lacspin.toml
 
 clean:

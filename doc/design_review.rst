@@ -24,7 +24,7 @@ low is cosmetic or bench-only.
      - Choppers flipping while the input capacitors float lose 1.4 to 2.7 dB of tone.
      - high
      - Every chopper changes on the read-close edge; the feedback stays closed through blanking (``lacspin_seq``).
-     - ``channel`` tone gain at tt; plot ``doc/plots/blanking.png``
+     - ``channel`` tone gain 60.31 to 60.36 dB at the four corners; plot ``doc/plots/blanking.png``
    * - O2
      - A slow closed loop gives held benches the wrong loop sign.
      - high
@@ -64,7 +64,7 @@ low is cosmetic or bench-only.
      - A loop-off reference with the integrators merely reset still injects their offset.
      - medium
      - ``rrl_en`` low steers both feedback transconductors into ``dump`` (gm_leaf: 7 pA left).
-     - ``gm_leaf``; mismatch rows not run yet (pending)
+     - ``gm_leaf`` (7 pA left with ``en`` low); ``channel`` loop-off runs
    * - B1
      - The loop's gain chain did not close with a 10 uA sense pair.
      - high
@@ -74,12 +74,12 @@ low is cosmetic or bench-only.
      - The quadrature injection timed differently from the plate remainder.
      - medium
      - The c2 chopper changes on the read-close edge like every chopper.
-     - ``channel`` suppression at tt
+     - ``channel`` suppression 57.3 to 58.0 dB at tt, ss_hot and ff_cold; ss_cold pending
    * - B3
      - No row loads the in-phase path without mismatch.
      - medium
      - ``suppression_mismatch`` and ``settling_mismatch`` run the bench on three seeds.
-     - not run yet (pending)
+     - settling 9 to 12 periods; suppression 6.0 to 10.5 dB, pending
    * - B4
      - Settle mode formed an unchecked loop.
      - high
@@ -109,17 +109,17 @@ low is cosmetic or bench-only.
      - The release stores the Hall signal of that instant.
      - medium
      - The loop-on run releases at the tone's peak; the in-phase path cancels the sample.
-     - ``channel`` settle_periods at tt
+     - ``channel`` settle_periods 14.0 (tt), 19.0 (ss_hot), 9.0 (ff_cold); the per-period ripple peaks at 0.66 V just after release at tt
    * - R5
      - The loop-off reference clips on mismatch seeds.
      - high
      - Output-side sources chopped by a second demodulator; the bench omits the suppression figure when the loop-off output clips.
-     - ``channel`` log; mismatch seeds pending
+     - loop-off peak 0.81 V at tt; mismatch seeds 0.91 to 1.06 V, none clipped (``channel`` logs); suppression_mismatch pending
    * - S1
      - A start-up sample dominates the loop-off ripple, so the ratio passes while the plate's ripple is barely reduced.
      - high
      - The figure is the lower of the magnitude ratio and each quadrature's own ratio (quadratures under 5 mV loop-off are left out); the loop-off run releases at a zero crossing of the tone.
-     - ``tests/test_measure.py``; ``channel`` log at tt
+     - ``tests/test_measure.py``; a loop-off run released at the tone's peak held 0.81 V of in-phase ripple at tt, one released at a zero crossing 90 mV (``channel`` log)
    * - S2
      - After a long time with ``rrl_en`` low the loop lacks range when enabled.
      - high

@@ -41,7 +41,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     t_on, on = load(run / "on" / "plot.dat")
     t_off, off = load(run / "off" / "plot.dat")
-    note = f"{args.label}; {run}"
+    note = f"{args.label}, {run.name} run"
 
     # output, loop on and off, last 1 ms of each
     figure, axes = plt.subplots(2, 1, figsize=(7, 4.5), sharey=True)

@@ -27,37 +27,46 @@ are hand-written SPICE.
 
 Every figure below comes from a schematic simulation with junction areas and
 the kit's wire-load estimates (`cparasitic`) on the nets that matter; nothing
-is extracted yet. Runs are `signoff run signoff/lacspin.toml` (the benches it
-names) unless stated.
+is extracted yet. Each bench ran under `signoff sim signoff/lacspin.toml BENCH`
+at the four corners of the locked limits.
 
-| row | limit | figure at tt | run |
-|---|---|---|---|
-| gain | 59 to 61 dB | 59.85 dB | `gain` (AC, P1 held) |
-| function_tt | 59 to 61 dB | RESULT_TONE | `channel`, loop on |
-| suppression | at least 30 dB | RESULT_SUPP | `channel`, loop off over loop on |
-| settling | at most 40 periods | RESULT_SETTLE | `channel`, loop on |
-| power | at most 1.8 mW | RESULT_POWER | `channel`, loop on, plate current excluded |
-| noise | at most 20 nV/rtHz | 21.3 nV/rtHz (estimate) | `noise` (.noise, P1 held) |
-| pm_amp | at least 55 deg | 90 deg | `loop_amp` |
-| pm_cm1 | at least 55 deg | 97 deg | `loop_cm1` |
-| pm_cm2 | at least 55 deg | 84 deg | `loop_cm2` |
-| pm_int | at least 55 deg | 90 deg | `loop_int` |
-| pm_int_cm | at least 55 deg | 94 deg | `loop_int_cm` |
-| pm_rrl | at least 55 deg | 88 deg, 838 Hz unity gain in each path | `loop_rrl` |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
+|---|---|---|---|---|---|---|
+| gain | 59 to 61 dB | 59.84 | 59.85 | 59.85 | 59.83 | `gain` (AC, P1 held) |
+| function_tt, function | 59 to 61 dB | 60.35 | 60.36 | 60.35 | 60.31 | `channel`, loop on |
+| suppression | at least 30 dB | 58.0 | 57.7 | -3.5 | 57.3 | `channel`, loop off over loop on |
+| settling | at most 40 periods | 14.0 | 19.0 | none | 9.0 | `channel`, loop on |
+| power | at most 1.8 mW | 1.40 | | | | `channel`, plate current excluded |
+| noise (estimate) | at most 20 nV/rtHz | 21.5 | 26.6 | 18.7 | 18.2 | `noise` (.noise, P1 held) |
+| pm_amp | at least 55 deg | 90 | 90 | 90 | 90 | `loop_amp` |
+| pm_cm1 | at least 55 deg | 97 | 101 | 103 | 91 | `loop_cm1` |
+| pm_cm2 | at least 55 deg | 84 | 87 | 90 | 81 | `loop_cm2` |
+| pm_int | at least 55 deg | 90 | 90 | 90 | 90 | `loop_int` |
+| pm_int_cm | at least 55 deg | 94 | 93 | 107 | 92 | `loop_int_cm` |
+| pm_rrl | at least 55 deg | 88 | 88 | none | 88 | `loop_rrl` |
 
-Rows at the other corners, the mismatch rows, the residual ripple, the model
-and the logic's own benches are listed with their reasons in
-`signoff/pending`, which CI prints. The design review and the runs that cover
+The channel figures come from `signoff sim signoff/lacspin.toml channel
+--samples 0`, all after the last change to the circuit. The ripple loop's unity gain is 603 Hz (ss_hot), 859 Hz
+(tt) and 1229 Hz (ff_cold) in each path (`loop_rrl`). At ss_cold the
+quadrature path of the ripple loop does not cancel, and the held loop bench
+finds no crossing there; on three tt mismatch seeds the loop leaves 19 to
+58 mV of ripple. These and the other open items are in `signoff/pending`.
+
+The mismatch rows, the residual ripple, the model and the logic's own benches
+are listed with their reasons in `signoff/pending` too, which CI prints. The design review and the runs that cover
 each of its cases are in `doc/design_review.rst`; each design failure met on
 the way has a note in `doc/notes/`.
 
-The whole-channel bench runs two ngspice processes, loop on (5.5 ms) and loop
-off (1.5 ms). At tt the loop-on run takes RESULT_CPU of CPU on one core, over
-the plan's 12 minutes (`doc/notes/channel_cpu_time.rst`).
+The whole-channel bench runs two ngspice processes one after the other, loop
+on (5.5 ms) and loop off (1.5 ms). At tt the loop-on run took 1440 s and the
+loop-off run 410 s of CPU on one core (24 and 7 minutes; 23 to 26 and 7
+minutes at the other corners), over the plan's 12 minutes a corner
+(`doc/notes/channel_cpu_time.rst`).
 
-Plots, made by `scripts/plots.py` from the tt channel run: `doc/plots/output.png`
-(output with the loop on and off), `doc/plots/blanking.png` (one blanking
-interval) and `doc/plots/settle.png` (the three-tick settle release).
+The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
+RUN=folder`) from the tt channel run above: `output.png` (output with the loop
+on and off), `blanking.png` (one blanking interval) and `settle.png` (the
+three-tick settle release).
 
 ## Set-up on a fresh machine
 
@@ -65,7 +74,8 @@ The whole channel at typical, loop on and loop off, printing its figures:
 
     make setup channel
 
-The tests: the measurement scripts' unit tests, then the whole sign-off:
+The tests: the measurement scripts' unit tests, the two leaf benches (`make
+leaf`), then the whole sign-off:
 
     make setup test
 
