@@ -16,7 +16,8 @@ millisecond of the sequencer, its 22 buffers and level shifters, the ``spin``
 leaf and the plate model takes 120 to 140 s on one core, and almost all of it
 goes into the 22 buffer and ``sg13g2_LevelUp`` pairs.
 
-We use a 100 ns print step. In 1 ms about 8% of the clock edges had no time
+The channel bench uses a 50 ns print step and a 200 ns largest step. In the
+first runs, with a 100 ns print step, about 8% of the clock edges in 1 ms had no time
 point inside the ramp, and the level-shifter outputs then came 1.9 to 6.1 ns
 after the clock's midpoint instead of 1.9 to 2.1 ns. With a 500 ns print step
 the same run was barely faster and some edges were more than 20 ns late.

@@ -68,6 +68,21 @@ RUN=folder`) from the tt channel run above: `output.png` (output with the loop
 on and off), `blanking.png` (one blanking interval) and `settle.png` (the
 three-tick settle release).
 
+## Where the design departs from the plan
+
+| plan | as built | reason |
+|---|---|---|
+| pseudo-resistors from the input nodes to vcm | pseudo-resistors across each Cfb, a DC bias loop through the feedback chopper | the input nodes had no operating point (`doc/notes/stage1_dc_bias_loop.rst`) |
+| read switches open one tick before a boundary | they open two ticks before it, one tick before the bias make | the make reached the input capacitors (`doc/notes/seq_read_open_hazard.rst`) |
+| sense gm about 30 nS, feedback gm 3 uS | 9.5 nS and 2.2 uS at tt | the loop's unity gain was 3.8 kHz at tt (`doc/notes/rrl_unity_gain.rst`) |
+| both `rrl_gm` inside `stage1` | beside `stage1` in `lacspin_analog` | they move into `stage1` when it is drawn |
+| a rising `rrl_en` applied at the next P1 read-close edge | it restarts the whole settle sequence first | the second review's case 2 |
+| loop-off run released like the loop-on run | released at a zero crossing of the tone | the second review's case 1 |
+
+`lacspin_analog` keeps five joins that `lacspin_core` closes (feedback input,
+the two common-mode loops, the two feedback transconductors' inputs) so that
+the loop benches can break each loop without touching a leaf.
+
 ## Set-up on a fresh machine
 
 The whole channel at typical, loop on and loop off, printing its figures:
