@@ -97,3 +97,39 @@ C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CV model=cap_cmim w=57.7u l=57.7u m
 C {lab_pin.sym} 700 570 0 0 {name=l51 lab=vcm}
 C {lab_pin.sym} 700 630 0 0 {name=l52 lab=vss}
 T {5 pF holds vcm against switch kicks} 760 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CPV model=cparasitic C=100f spiceprefix=X}
+C {lab_pin.sym} 1400 570 0 0 {name=l53 lab=vcm}
+C {lab_pin.sym} 1400 630 0 0 {name=l54 lab=vss}
+T {vcm runs to every block} 1460 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 600 0 0 {name=CPSP model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2100 570 0 0 {name=l55 lab=ib_spin}
+C {lab_pin.sym} 2100 630 0 0 {name=l56 lab=vss}
+T {bias line to spin} 2160 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 600 0 0 {name=CPS1 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2800 570 0 0 {name=l57 lab=ib_s1}
+C {lab_pin.sym} 2800 630 0 0 {name=l58 lab=vss}
+T {bias line to stage1} 2860 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 600 0 0 {name=CPS2 model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 3500 570 0 0 {name=l59 lab=ib_s2}
+C {lab_pin.sym} 3500 630 0 0 {name=l60 lab=vss}
+T {bias line to stage2} 3560 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CPSE model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l61 lab=ib_sense}
+C {lab_pin.sym} 0 930 0 0 {name=l62 lab=vss}
+T {bias line to rrl_sense} 60 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CPII model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 700 870 0 0 {name=l63 lab=ib_int_i}
+C {lab_pin.sym} 700 930 0 0 {name=l64 lab=vss}
+T {bias line to the in-phase integrator} 760 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 900 0 0 {name=CPIQ model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 1400 870 0 0 {name=l65 lab=ib_int_q}
+C {lab_pin.sym} 1400 930 0 0 {name=l66 lab=vss}
+T {bias line to the quadrature integrator} 1460 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 900 0 0 {name=CPGI model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2100 870 0 0 {name=l67 lab=ib_gm_i}
+C {lab_pin.sym} 2100 930 0 0 {name=l68 lab=vss}
+T {bias line to the in-phase feedback gm} 2160 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 900 0 0 {name=CPGQ model=cparasitic C=30f spiceprefix=X}
+C {lab_pin.sym} 2800 870 0 0 {name=l69 lab=ib_gm_q}
+C {lab_pin.sym} 2800 930 0 0 {name=l70 lab=vss}
+T {bias line to the quadrature feedback gm} 2860 840 0 0 0.25 0.25 {}

@@ -73,3 +73,19 @@ C {lab_pin.sym} 2080 300 0 1 {name=l36 lab=enn}
 C {lab_pin.sym} 2120 330 0 0 {name=l37 lab=db}
 C {lab_pin.sym} 2120 300 0 0 {name=l38 lab=vss}
 T {dump switch, matched to MSAP} 2160 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 300 0 0 {name=CPSA model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2800 270 0 0 {name=l39 lab=sa}
+C {lab_pin.sym} 2800 330 0 0 {name=l40 lab=vss}
+T {degeneration end} 2860 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 300 0 0 {name=CPSB model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 3500 270 0 0 {name=l41 lab=sb}
+C {lab_pin.sym} 3500 330 0 0 {name=l42 lab=vss}
+T {degeneration end} 3560 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 600 0 0 {name=CPOP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=l43 lab=outp}
+C {lab_pin.sym} 0 630 0 0 {name=l44 lab=vss}
+T {output run to the folded node} 60 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 600 0 0 {name=CPON model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 700 570 0 0 {name=l45 lab=outn}
+C {lab_pin.sym} 700 630 0 0 {name=l46 lab=vss}
+T {output run to the folded node} 760 540 0 0 0.25 0.25 {}

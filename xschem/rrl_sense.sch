@@ -157,3 +157,27 @@ C {lab_pin.sym} 3480 900 0 1 {name=l88 lab=qn}
 C {lab_pin.sym} 3520 930 0 0 {name=l89 lab=d1q}
 C {lab_pin.sym} 3520 900 0 0 {name=l90 lab=vss}
 T {chopper q crossed} 3560 840 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 0 1200 0 0 {name=CPAP model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1170 0 0 {name=l91 lab=ap}
+C {lab_pin.sym} 0 1230 0 0 {name=l92 lab=vss}
+T {attenuator tap to the pairs} 60 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 700 1200 0 0 {name=CPAN model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 700 1170 0 0 {name=l93 lab=an}
+C {lab_pin.sym} 700 1230 0 0 {name=l94 lab=vss}
+T {attenuator tap to the pairs} 760 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 1400 1200 0 0 {name=CPIIP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1400 1170 0 0 {name=l95 lab=iip}
+C {lab_pin.sym} 1400 1230 0 0 {name=l96 lab=vss}
+T {output to the in-phase integrator} 1460 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2100 1200 0 0 {name=CPIIN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2100 1170 0 0 {name=l97 lab=iin}
+C {lab_pin.sym} 2100 1230 0 0 {name=l98 lab=vss}
+T {output to the in-phase integrator} 2160 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1200 0 0 {name=CPIQP model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 1170 0 0 {name=l99 lab=iqp}
+C {lab_pin.sym} 2800 1230 0 0 {name=l100 lab=vss}
+T {output to the quadrature integrator} 2860 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 1200 0 0 {name=CPIQN model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3500 1170 0 0 {name=l101 lab=iqn}
+C {lab_pin.sym} 3500 1230 0 0 {name=l102 lab=vss}
+T {output to the quadrature integrator} 3560 1140 0 0 0.25 0.25 {}

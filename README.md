@@ -58,9 +58,10 @@ each of its cases are in `doc/design_review.rst`; each design failure met on
 the way has a note in `doc/notes/`.
 
 The whole-channel bench runs two ngspice processes one after the other, loop
-on (5.5 ms) and loop off (1.5 ms). At tt the loop-on run took 1440 s and the
-loop-off run 410 s of CPU on one core (24 and 7 minutes; 23 to 26 and 7
-minutes at the other corners), over the plan's 12 minutes a corner
+on (5.5 ms) and loop off (1.5 ms). In the whole sign-off at tt the loop-on run
+took 1496 s and the loop-off run 400 s of CPU on one core (25 and 7 minutes;
+25 to 26 and 7 minutes at the other corners and seeds), over the plan's 12
+minutes a corner
 (`doc/notes/channel_cpu_time.rst`).
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
