@@ -52,13 +52,13 @@ r1..r4    read switches of phases P1..P4
 ========  ====================================================================
 
 ``stage1``: vdda vss ib vcm inp inn outp outn o1p o1n vg2 ifip ifin ifqp ifqn dump
-c cn c2 c2n fa fan fb fbn tie
+c cn c2 c2n fa fan fb fbn tie cmo cmi
 
 ========  ====================================================================
 port      use
 ========  ====================================================================
 inp, inn  plate side of Cin (40 pF each)
-outp/outn amplifier outputs, into the feedback chopper and Cfb (40 fF)
+outp/n    amplifier outputs (outp, outn), into the feedback chopper and Cfb (40 fF)
 o1p, o1n  first-stage outputs to ``stage2``
 vg2       gate bias that ``stage2`` needs (the first stage's CMFB target)
 ifip/n    in-phase feedback current, straight into the folded nodes
@@ -69,9 +69,13 @@ c2, c2n   quadrature injection chopper
 fa, fan   feedback chopper straight (NMOS gate fa, PMOS gate fan)
 fb, fbn   feedback chopper crossed; all open while settling
 tie       settle ties of the input nodes and both Cfb plates to vcm
+cmo, cmi  CMFB output and the output-side sources' gates; joined one level up
 ========  ====================================================================
 
-``stage2``: vdda vss ib vcm inp inn outp outn vg2
+``stage2``: vdda vss ib vcm inp inn outp outn vg2 cm cmin
+
+``cm`` is the output common mode from the sense resistors and ``cmin`` the CMFB
+pair's input; ``lacspin_core`` joins them, and ``loop_cm2`` breaks the loop there.
 
 ``rrl_sense``: vdda vss ib vcm inp inn c cn q qn iip iin iqp iqn
 
@@ -95,3 +99,12 @@ Sign conventions
 * ``rrl_int``: a current into ``inp`` drives ``outp`` down (inverting Miller integrator).
 * ``rrl_gm``: current flows out of ``outp`` when v(inp) > v(inn); it adds to the
   current into the folded node on the same side.
+
+Joins above the leaves
+----------------------
+
+``lacspin_analog`` brings out the feedback input (fbp, fbn), both CMFB joins
+(cm1o/cm1i, cm2o/cm2i) and the feedback transconductors' inputs (gip/gin,
+gqp/gqn) beside the integrator outputs (vip/vin, vqp/vqn), and the quadrature
+integrator's reset apart from the in-phase one. ``lacspin_core`` closes every
+join; the loop benches break one at a time.
