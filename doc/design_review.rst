@@ -74,7 +74,7 @@ low is cosmetic or bench-only.
      - The quadrature injection timed differently from the plate remainder.
      - medium
      - The c2 chopper changes on the read-close edge like every chopper.
-     - ``channel`` suppression 57.3 to 58.0 dB at tt, ss_hot and ff_cold; ss_cold pending
+     - ``channel`` suppression 57.3 to 58.1 dB at tt, ss_hot and ff_cold; ss_cold pending
    * - B3
      - No row loads the in-phase path without mismatch.
      - medium

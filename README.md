@@ -27,14 +27,15 @@ are hand-written SPICE.
 
 Every figure below comes from a schematic simulation with junction areas and
 the kit's wire-load estimates (`cparasitic`) on the nets that matter; nothing
-is extracted yet. Each bench ran under `signoff sim signoff/lacspin.toml BENCH`
-at the four corners of the locked limits.
+is extracted yet. All of them come from one whole sign-off run,
+`signoff run signoff/lacspin.toml` in a clean clone through `.ci/run`, at the
+four corners of the locked limits.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | gain | 59 to 61 dB | 59.84 | 59.85 | 59.85 | 59.83 | `gain` (AC, P1 held) |
 | function_tt, function | 59 to 61 dB | 60.35 | 60.36 | 60.35 | 60.31 | `channel`, loop on |
-| suppression | at least 30 dB | 58.0 | 57.7 | -3.5 | 57.3 | `channel`, loop off over loop on |
+| suppression | at least 30 dB | 58.1 | 57.7 | -3.5 | 57.3 | `channel`, loop off over loop on |
 | settling | at most 40 periods | 14.0 | 19.0 | none | 9.0 | `channel`, loop on |
 | power | at most 1.8 mW | 1.40 | | | | `channel`, plate current excluded |
 | noise (estimate) | at most 20 nV/rtHz | 21.5 | 26.6 | 18.7 | 18.2 | `noise` (.noise, P1 held) |
@@ -45,29 +46,33 @@ at the four corners of the locked limits.
 | pm_int_cm | at least 55 deg | 94 | 93 | 107 | 92 | `loop_int_cm` |
 | pm_rrl | at least 55 deg | 88 | 88 | none | 88 | `loop_rrl` |
 
-The channel figures come from `signoff sim signoff/lacspin.toml channel
---samples 0`, all after the last change to the circuit. The ripple loop's unity gain is 603 Hz (ss_hot), 859 Hz
+The ripple loop's unity gain is 603 Hz (ss_hot), 859 Hz
 (tt) and 1229 Hz (ff_cold) in each path (`loop_rrl`). At ss_cold the
 quadrature path of the ripple loop does not cancel, and the held loop bench
 finds no crossing there; on three tt mismatch seeds the loop leaves 19 to
-58 mV of ripple. These and the other open items are in `signoff/pending`.
+58 mV of ripple (suppression 6.0 to 10.5 dB, settling 9 to 12 periods, tone
+gain 60.35 to 60.36 dB). These and the other open items are in
+`signoff/pending`.
 
 The mismatch rows, the residual ripple, the model and the logic's own benches
-are listed with their reasons in `signoff/pending` too, which CI prints. The design review and the runs that cover
-each of its cases are in `doc/design_review.rst`; each design failure met on
-the way has a note in `doc/notes/`.
+are listed with their reasons in `signoff/pending` too, which CI prints. The
+design review and the runs that cover each of its cases are in
+`doc/design_review.rst`; each design failure met on the way has a note in
+`doc/notes/`.
 
 The whole-channel bench runs two ngspice processes one after the other, loop
-on (5.5 ms) and loop off (1.5 ms). In the whole sign-off at tt the loop-on run
-took 1496 s and the loop-off run 400 s of CPU on one core (25 and 7 minutes;
-25 to 26 and 7 minutes at the other corners and seeds), over the plan's 12
-minutes a corner
+on (5.5 ms) and loop off (1.5 ms). In the same sign-off run at tt the loop-on
+run took 1579 s and the loop-off run 418 s of CPU on one core (26 and 7
+minutes; 26 to 28 and 6 to 7 minutes at the other corners and seeds, seven
+channel runs at once on eight cores), over the plan's 12 minutes a corner
 (`doc/notes/channel_cpu_time.rst`).
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
-RUN=folder`) from the tt channel run above: `output.png` (output with the loop
+RUN=folder`): `output.png` (output with the loop
 on and off), `blanking.png` (one blanking interval) and `settle.png` (the
-three-tick settle release).
+three-tick settle release). They come from the tt channel run of
+`signoff sim signoff/lacspin.toml channel --samples 0`, before the wire-load
+estimates of bias, rrl_sense and rrl_gm were added.
 
 ## Where the design departs from the plan
 
