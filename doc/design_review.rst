@@ -135,3 +135,9 @@ low is cosmetic or bench-only.
      - high
      - Read switches open at tick 14, one tick before the make (``lacspin_seq``); note ``doc/notes/seq_read_open_hazard.rst``.
      - loop-off ``channel`` run at tt: no jump, 0.81 V peak, not clipped
+   * - T2
+     - At the 180-degree rotations (P1 to P2, P3 to P4) the make-before-break overlap closes a contact's source and ground switches together, shorting the plate source for one tick.
+     - medium
+     - None yet: the read switches are open during that tick and the channel's figures hold; the overlap rule needs a fix that keeps the source from saturating.
+     - ``spin`` transient in the first-cut runs (source node at 13 mV during the tick); pending
+
