@@ -71,32 +71,64 @@ C {lab_pin.sym} 1380 300 0 1 {name=l34 lab=iref}
 C {lab_pin.sym} 1420 330 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 1420 300 0 0 {name=l36 lab=vss}
 T {5 uA to the quadrature feedback gm} 1460 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=MNV l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 300 0 0 {name=MNV l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 270 0 0 {name=l37 lab=pv}
 C {lab_pin.sym} 2080 300 0 1 {name=l38 lab=iref}
 C {lab_pin.sym} 2120 330 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 2120 300 0 0 {name=l40 lab=vss}
-T {10 uA for the VCM line} 2160 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 300 0 0 {name=MPV l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {2.5 uA for the VCM buffer} 2160 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 300 0 0 {name=MPV l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 330 0 0 {name=l41 lab=pv}
 C {lab_pin.sym} 2780 300 0 1 {name=l42 lab=pv}
 C {lab_pin.sym} 2820 270 0 0 {name=l43 lab=vdda}
 C {lab_pin.sym} 2820 300 0 0 {name=l44 lab=vdda}
 T {mirror diode} 2860 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 300 0 0 {name=MPW l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 330 0 0 {name=l45 lab=vcm}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 300 0 0 {name=MPT l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 330 0 0 {name=l45 lab=vt}
 C {lab_pin.sym} 3480 300 0 1 {name=l46 lab=pv}
 C {lab_pin.sym} 3520 270 0 0 {name=l47 lab=vdda}
 C {lab_pin.sym} 3520 300 0 0 {name=l48 lab=vdda}
-T {10 uA into the VCM resistor} 3560 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RV w=2u l=190u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 0 570 0 0 {name=l49 lab=vcm}
-C {lab_pin.sym} 0 630 0 0 {name=l50 lab=vss}
-T {130 kOhm, 1.3 V at 10 uA} 60 540 0 0 0.25 0.25 {}
+T {buffer tail 2.5 uA} 3560 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=RT w=0.5u l=292u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 0 570 0 0 {name=l49 lab=vdda}
+C {lab_pin.sym} 0 630 0 0 {name=l50 lab=vdiv}
+T {upper divider arm, 0.79 MOhm, same width and bends as RB} 60 540 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RB w=0.5u l=190u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {lab_pin.sym} 0 1170 0 0 {name=l71 lab=vdiv}
+C {lab_pin.sym} 0 1230 0 0 {name=l72 lab=vss}
+T {lower arm: vcm = 0.394 vdda, a ratio that tracks no absolute resistance} 60 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1200 0 0 {name=MPA l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1230 0 0 {name=l73 lab=da}
+C {lab_pin.sym} 680 1200 0 1 {name=l74 lab=vdiv}
+C {lab_pin.sym} 720 1170 0 0 {name=l75 lab=vt}
+C {lab_pin.sym} 720 1200 0 0 {name=l76 lab=vt}
+T {follower pair, PMOS for headroom at 3.0 V} 760 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1200 0 0 {name=MPB l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1230 0 0 {name=l77 lab=vcm}
+C {lab_pin.sym} 1380 1200 0 1 {name=l78 lab=vcm}
+C {lab_pin.sym} 1420 1170 0 0 {name=l79 lab=vt}
+C {lab_pin.sym} 1420 1200 0 0 {name=l80 lab=vt}
+T {follower pair, matched to MPA} 1460 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1200 0 0 {name=MNA l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2120 1170 0 0 {name=l81 lab=da}
+C {lab_pin.sym} 2080 1200 0 1 {name=l82 lab=da}
+C {lab_pin.sym} 2120 1230 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 2120 1200 0 0 {name=l84 lab=vss}
+T {load mirror diode} 2160 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1200 0 0 {name=MNB l=4u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 1170 0 0 {name=l85 lab=vcm}
+C {lab_pin.sym} 2780 1200 0 1 {name=l86 lab=da}
+C {lab_pin.sym} 2820 1230 0 0 {name=l87 lab=vss}
+C {lab_pin.sym} 2820 1200 0 0 {name=l88 lab=vss}
+T {load mirror, drives vcm} 2860 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 1200 0 0 {name=CPDV model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 3500 1170 0 0 {name=l89 lab=vdiv}
+C {lab_pin.sym} 3500 1230 0 0 {name=l90 lab=vss}
+T {divider tap} 3560 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 600 0 0 {name=CV model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 570 0 0 {name=l51 lab=vcm}
 C {lab_pin.sym} 700 630 0 0 {name=l52 lab=vss}
-T {5 pF holds vcm against switch kicks} 760 540 0 0 0.25 0.25 {}
+T {5 pF holds vcm against switch kicks and sets the buffer's dominant pole} 760 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 600 0 0 {name=CPV model=cparasitic C=100f spiceprefix=X}
 C {lab_pin.sym} 1400 570 0 0 {name=l53 lab=vcm}
 C {lab_pin.sym} 1400 630 0 0 {name=l54 lab=vss}
