@@ -1,5 +1,5 @@
 # lacspin build and runs
-LEAVES  := bias spin stage1 stage2 rrl_sense rrl_int rrl_gm
+LEAVES  := inv_hv bias spin stage1 stage2 rrl_sense rrl_int rrl_gm
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT

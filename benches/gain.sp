@@ -15,8 +15,8 @@ vhb pb pbi dc 0 ac 0.5
 vhd pd pdi dc 0 ac -0.5
 
 * channel with held controls, outputs into 10 pF
-xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn held_p1
-xdut vdda 0 vddd iref pa pb pc pd outp outn b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn lacspin_core
+xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en held_p1
+xdut vdda 0 vddd iref pa pb pc pd outp outn b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en lacspin_core
 cloadp outp 0 10p
 cloadn outn 0 10p
 
@@ -25,6 +25,5 @@ ac dec 20 10 10Meg
 let gain = db(v(outp)-v(outn))
 meas ac gain_db find gain at=1k
 meas ac bw_hz when gain=57 fall=last
-echo "gain_db = $&gain_db"
 .endc
 .end

@@ -14,8 +14,8 @@ xplate pa pbi pc pd hall plate noisy=0
 vhb pb pbi dc 0 ac 1
 
 * channel with held controls, outputs into 10 pF
-xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn held_p1
-xdut vdda 0 vddd iref pa pb pc pd outp outn b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn lacspin_core
+xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en held_p1
+xdut vdda 0 vddd iref pa pb pc pd outp outn b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en lacspin_core
 cloadp outp 0 10p
 cloadn outn 0 10p
 

@@ -24,9 +24,9 @@ xgm_i vdda vss ib_gm_i gip gin ifin ifip dump h_en h_enn rrl_gm
 xgm_q vdda vss ib_gm_q gqp gqn ifqn ifqp dump h_en h_enn rrl_gm
 .ends lacspin_analog
 
-* control drivers: standard-cell buffer, then level shifter to vdda
-.subckt lacspin_ctrl vdda vss vddd b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
-+ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_en h_enn
+* control drivers: standard-cell buffer, then level shifter to vdda; complements at 3.3 V
+.subckt lacspin_ctrl vdda vss vddd b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_en h_enn
 xbuf_b1 l_b1 b1 vddd vss sg13g2_buf_1
 xls_b1 vddd vdda vss l_b1 h_b1 sg13g2_LevelUp
 xbuf_b2 l_b2 b2 vddd vss sg13g2_buf_1
@@ -45,40 +45,34 @@ xbuf_r4 l_r4 r4 vddd vss sg13g2_buf_1
 xls_r4 vddd vdda vss l_r4 h_r4 sg13g2_LevelUp
 xbuf_c l_c c vddd vss sg13g2_buf_1
 xls_c vddd vdda vss l_c h_c sg13g2_LevelUp
-xbuf_cn l_cn cn vddd vss sg13g2_buf_1
-xls_cn vddd vdda vss l_cn h_cn sg13g2_LevelUp
 xbuf_q l_q q vddd vss sg13g2_buf_1
 xls_q vddd vdda vss l_q h_q sg13g2_LevelUp
-xbuf_qn l_qn qn vddd vss sg13g2_buf_1
-xls_qn vddd vdda vss l_qn h_qn sg13g2_LevelUp
 xbuf_c2 l_c2 c2 vddd vss sg13g2_buf_1
 xls_c2 vddd vdda vss l_c2 h_c2 sg13g2_LevelUp
-xbuf_c2n l_c2n c2n vddd vss sg13g2_buf_1
-xls_c2n vddd vdda vss l_c2n h_c2n sg13g2_LevelUp
 xbuf_fa l_fa fa vddd vss sg13g2_buf_1
 xls_fa vddd vdda vss l_fa h_fa sg13g2_LevelUp
-xbuf_fan l_fan fan vddd vss sg13g2_buf_1
-xls_fan vddd vdda vss l_fan h_fan sg13g2_LevelUp
 xbuf_fb l_fb fb vddd vss sg13g2_buf_1
 xls_fb vddd vdda vss l_fb h_fb sg13g2_LevelUp
-xbuf_fbn l_fbn fbn vddd vss sg13g2_buf_1
-xls_fbn vddd vdda vss l_fbn h_fbn sg13g2_LevelUp
 xbuf_tie l_tie tie vddd vss sg13g2_buf_1
 xls_tie vddd vdda vss l_tie h_tie sg13g2_LevelUp
-xbuf_irst l_irst irst vddd vss sg13g2_buf_1
-xls_irst vddd vdda vss l_irst h_irst sg13g2_LevelUp
 xbuf_en l_en en vddd vss sg13g2_buf_1
 xls_en vddd vdda vss l_en h_en sg13g2_LevelUp
-xbuf_enn l_enn enn vddd vss sg13g2_buf_1
-xls_enn vddd vdda vss l_enn h_enn sg13g2_LevelUp
+
+* complements
+xinv_c vdda vss h_c h_cn inv_hv
+xinv_q vdda vss h_q h_qn inv_hv
+xinv_c2 vdda vss h_c2 h_c2n inv_hv
+xinv_fa vdda vss h_fa h_fan inv_hv
+xinv_fb vdda vss h_fb h_fbn inv_hv
+xinv_en vdda vss h_en h_enn inv_hv
 .ends lacspin_ctrl
 
-* core: controls at vddd logic levels, every loop closed
+* core: controls at vddd logic levels, every loop closed; both integrators reset while the loop is disabled
 .subckt lacspin_core vdda vss vddd iref plate_a plate_b plate_c plate_d outp outn
-+ b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
-xctrl vdda vss vddd b1 b2 b3 b4 r1 r2 r3 r4 c cn q qn c2 c2n fa fan fb fbn tie irst en enn
-+ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_en h_enn lacspin_ctrl
++ b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en
+xctrl vdda vss vddd b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_en h_enn lacspin_ctrl
 xanalog vdda vss iref plate_a plate_b plate_c plate_d outp outn
 + outp outn cm1 cm1 cm2 cm2 vip vin vip vin vqp vqn vqp vqn
-+ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_irst h_en h_enn lacspin_analog
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_enn h_enn h_en h_enn lacspin_analog
 .ends lacspin_core
