@@ -43,6 +43,29 @@ xdut vdda 0 iref pa pb pc pd outp outn outp outn cm1 cm1 cm2 cm2 vip vin gip gin
 + h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_irst h_rst_q h_en h_enn lacspin_analog
 
 .control
+* operating point of the loop's paths, for the swing check
+op
+let op_vcm_v = v(xdut.vcm)
+let op_out_cm_v = (v(outp)+v(outn))/2
+let op_sense_i_lo_v = min(v(xdut.iip), v(xdut.iin))
+let op_sense_i_hi_v = max(v(xdut.iip), v(xdut.iin))
+let op_sense_q_lo_v = min(v(xdut.iqp), v(xdut.iqn))
+let op_sense_q_hi_v = max(v(xdut.iqp), v(xdut.iqn))
+let op_int_i_lo_v = min(v(vip), v(vin))
+let op_int_i_hi_v = max(v(vip), v(vin))
+let op_int_q_lo_v = min(v(vqp), v(vqn))
+let op_int_q_hi_v = max(v(vqp), v(vqn))
+echo "op_vcm_v = $&op_vcm_v"
+echo "op_out_cm_v = $&op_out_cm_v"
+echo "op_sense_i_lo_v = $&op_sense_i_lo_v"
+echo "op_sense_i_hi_v = $&op_sense_i_hi_v"
+echo "op_sense_q_lo_v = $&op_sense_q_lo_v"
+echo "op_sense_q_hi_v = $&op_sense_q_hi_v"
+echo "op_int_i_lo_v = $&op_int_i_lo_v"
+echo "op_int_i_hi_v = $&op_int_i_hi_v"
+echo "op_int_q_lo_v = $&op_int_q_lo_v"
+echo "op_int_q_hi_v = $&op_int_q_hi_v"
+
 * in-phase path, quadrature integrator in reset
 ac dec 20 1 10Meg
 let t = -(v(vip)-v(vin))/(v(gip)-v(gin))

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rrl_int: current-input Miller integrator, 20 pF each side, PMOS-input folded cascode, CMFB and input CM hold} 0 -200 0 0 0.6 0.6 {}
+T {rrl_int: current-input Miller integrator, 20 pF each side, PMOS-input folded cascode and CMFB; nothing of its own holds the inputs} 0 -200 0 0 0.6 0.6 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
@@ -14,6 +14,10 @@ C {ipin.sym} -400 200 0 0 {name=p6 lab=inn}
 C {opin.sym} -400 240 0 0 {name=p7 lab=outp}
 C {opin.sym} -400 280 0 0 {name=p8 lab=outn}
 C {ipin.sym} -400 320 0 0 {name=p9 lab=rst}
+C {iopin.sym} -400 360 0 0 {name=p10 lab=cip}
+C {iopin.sym} -400 400 0 0 {name=p11 lab=cin}
+C {opin.sym} -400 440 0 0 {name=p12 lab=cmo}
+C {ipin.sym} -400 480 0 0 {name=p13 lab=cmi}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=ib}
@@ -40,13 +44,13 @@ C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=tail}
 T {pair, matched to MIP} 2160 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MS1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l17 lab=f1}
-C {lab_pin.sym} 2780 0 0 1 {name=l18 lab=ncm}
+C {lab_pin.sym} 2780 0 0 1 {name=l18 lab=cmi}
 C {lab_pin.sym} 2820 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l20 lab=vss}
-T {folding sink 2 uA, CMFB-driven, 16 um2 for offset} 2860 -60 0 0 0.25 0.25 {}
+T {folding sink 2 uA, gate from cmi (CMFB join), 16 um2 for offset} 2860 -60 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MS2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l21 lab=f2}
-C {lab_pin.sym} 3480 0 0 1 {name=l22 lab=ncm}
+C {lab_pin.sym} 3480 0 0 1 {name=l22 lab=cmi}
 C {lab_pin.sym} 3520 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 3520 0 0 0 {name=l24 lab=vss}
 T {folding sink, matched to MS1} 3560 -60 0 0 0.25 0.25 {}
@@ -131,7 +135,7 @@ T {CMFB reference side 1 uA} 60 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 700 900 0 0 {name=RCMP w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 870 0 0 {name=l77 lab=outp}
 C {lab_pin.sym} 700 930 0 0 {name=l78 lab=cmgp}
-T {8 kOhm gate lead, CM loop break point for loop_int_cm} 760 840 0 0 0.25 0.25 {}
+T {8 kOhm gate lead} 760 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/rppd.sym} 1400 900 0 0 {name=RCMN w=0.5u l=20u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 870 0 0 {name=l79 lab=outn}
 C {lab_pin.sym} 1400 930 0 0 {name=l80 lab=cmgn}
@@ -149,7 +153,7 @@ C {lab_pin.sym} 2820 870 0 0 {name=l87 lab=scb}
 C {lab_pin.sym} 2820 900 0 0 {name=l88 lab=scb}
 T {CMFB sense of outn} 2860 840 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 900 0 0 {name=MCC l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 930 0 0 {name=l89 lab=ncm}
+C {lab_pin.sym} 3520 930 0 0 {name=l89 lab=cmo}
 C {lab_pin.sym} 3480 900 0 1 {name=l90 lab=vcm}
 C {lab_pin.sym} 3520 870 0 0 {name=l91 lab=scc}
 C {lab_pin.sym} 3520 900 0 0 {name=l92 lab=scc}
@@ -163,81 +167,19 @@ C {lab_pin.sym} 700 1170 0 0 {name=l95 lab=scb}
 C {lab_pin.sym} 700 1230 0 0 {name=l96 lab=scc}
 T {2 MOhm, matched to RCA} 760 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MCD l=4u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 1170 0 0 {name=l97 lab=ncm}
-C {lab_pin.sym} 1380 1200 0 1 {name=l98 lab=ncm}
+C {lab_pin.sym} 1420 1170 0 0 {name=l97 lab=cmo}
+C {lab_pin.sym} 1380 1200 0 1 {name=l98 lab=cmo}
 C {lab_pin.sym} 1420 1230 0 0 {name=l99 lab=vss}
 C {lab_pin.sym} 1420 1200 0 0 {name=l100 lab=vss}
 T {CMFB diode, sinks copy it 2:1} 1460 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1200 0 0 {name=MQP l=100u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2120 1230 0 0 {name=l101 lab=inp}
-C {lab_pin.sym} 2080 1200 0 1 {name=l102 lab=ib}
-C {lab_pin.sym} 2120 1170 0 0 {name=l103 lab=vdda}
-C {lab_pin.sym} 2120 1200 0 0 {name=l104 lab=vdda}
-T {input CM hold source 40 nA, strong inversion, 0.2% match} 2160 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1200 0 0 {name=MQN l=100u w=0.8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1230 0 0 {name=l105 lab=inn}
-C {lab_pin.sym} 2780 1200 0 1 {name=l106 lab=ib}
-C {lab_pin.sym} 2820 1170 0 0 {name=l107 lab=vdda}
-C {lab_pin.sym} 2820 1200 0 0 {name=l108 lab=vdda}
-T {input CM hold source, matched to MQP} 2860 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1200 0 0 {name=MHT l=5u w=2.4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 3520 1230 0 0 {name=l109 lab=sh}
-C {lab_pin.sym} 3480 1200 0 1 {name=l110 lab=ib}
-C {lab_pin.sym} 3520 1170 0 0 {name=l111 lab=vdda}
-C {lab_pin.sym} 3520 1200 0 0 {name=l112 lab=vdda}
-T {input CM hold amplifier tail 2.4 uA, sets the sink range} 3560 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MH1 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 0 {name=l113 lab=vss}
-C {lab_pin.sym} -20 1500 0 1 {name=l114 lab=inp}
-C {lab_pin.sym} 20 1470 0 0 {name=l115 lab=sh}
-C {lab_pin.sym} 20 1500 0 0 {name=l116 lab=sh}
-T {input CM sense, weak inversion up to 2.4 uA} 60 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 1500 0 0 {name=MH2 l=2u w=80u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 720 1530 0 0 {name=l117 lab=vss}
-C {lab_pin.sym} 680 1500 0 1 {name=l118 lab=inn}
-C {lab_pin.sym} 720 1470 0 0 {name=l119 lab=sh}
-C {lab_pin.sym} 720 1500 0 0 {name=l120 lab=sh}
-T {input CM sense, matched to MH1} 760 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1500 0 0 {name=MH3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 1530 0 0 {name=l121 lab=hd}
-C {lab_pin.sym} 1380 1500 0 1 {name=l122 lab=vcm}
-C {lab_pin.sym} 1420 1470 0 0 {name=l123 lab=sh}
-C {lab_pin.sym} 1420 1500 0 0 {name=l124 lab=sh}
-T {vcm side, 1/41 of the tail at balance (55 nA)} 1460 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 1500 0 0 {name=MHD l=100u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2120 1470 0 0 {name=l125 lab=hd}
-C {lab_pin.sym} 2080 1500 0 1 {name=l126 lab=hd}
-C {lab_pin.sym} 2120 1530 0 0 {name=l127 lab=vss}
-C {lab_pin.sym} 2120 1500 0 0 {name=l128 lab=vss}
-T {hold diode, as the sinks} 2160 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 1500 0 0 {name=MHS1 l=100u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1470 0 0 {name=l129 lab=inp}
-C {lab_pin.sym} 2780 1500 0 1 {name=l130 lab=hd}
-C {lab_pin.sym} 2820 1530 0 0 {name=l131 lab=vss}
-C {lab_pin.sym} 2820 1500 0 0 {name=l132 lab=vss}
-T {input CM hold sink 55 nA to 1 uA, 0.5% match at 55 nA} 2860 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 1500 0 0 {name=MHS2 l=100u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3520 1470 0 0 {name=l133 lab=inn}
-C {lab_pin.sym} 3480 1500 0 1 {name=l134 lab=hd}
-C {lab_pin.sym} 3520 1530 0 0 {name=l135 lab=vss}
-C {lab_pin.sym} 3520 1500 0 0 {name=l136 lab=vss}
-T {input CM hold sink, matched to MHS1} 3560 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1800 0 0 {name=CCIP model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1770 0 0 {name=l137 lab=inp}
-C {lab_pin.sym} 0 1830 0 0 {name=l138 lab=outp}
-T {C_int 20 pF, bottom plate on the output} 60 1740 0 0 0.25 0.25 {}
+C {lab_pin.sym} 0 1830 0 0 {name=l138 lab=cip}
+T {C_int 20 pF, bottom plate to cip, joined to outp one level up} 60 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 700 1800 0 0 {name=CCIN model=cap_cmim w=115.4u l=115.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 700 1770 0 0 {name=l139 lab=inn}
-C {lab_pin.sym} 700 1830 0 0 {name=l140 lab=outn}
+C {lab_pin.sym} 700 1830 0 0 {name=l140 lab=cin}
 T {C_int 20 pF, matched} 760 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 1800 0 0 {name=CHP model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 1770 0 0 {name=l141 lab=inp}
-C {lab_pin.sym} 1400 1830 0 0 {name=l142 lab=vss}
-T {5 pF input CM cap, keeps the hold loop slow} 1460 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 1800 0 0 {name=CHN model=cap_cmim w=57.7u l=57.7u m=1 spiceprefix=X}
-C {lab_pin.sym} 2100 1770 0 0 {name=l143 lab=inn}
-C {lab_pin.sym} 2100 1830 0 0 {name=l144 lab=vss}
-T {5 pF, matched to CHP} 2160 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=CPP model=cparasitic C=150f spiceprefix=X}
 C {lab_pin.sym} 2800 1770 0 0 {name=l145 lab=outp}
 C {lab_pin.sym} 2800 1830 0 0 {name=l146 lab=vss}

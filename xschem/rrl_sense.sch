@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {rrl_sense: 1/190 attenuator, weak-inversion PMOS pairs, output choppers c and q, about 8 nS a pair} 0 -200 0 0 0.6 0.6 {}
+T {rrl_sense: 1/190 attenuator, weak-inversion PMOS pairs, output choppers c and q, about 8 nS a pair; the integrators' input CM trims the sinks ahead of the choppers} 0 -200 0 0 0.6 0.6 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
@@ -19,6 +19,10 @@ C {opin.sym} -400 400 0 0 {name=p11 lab=iip}
 C {opin.sym} -400 440 0 0 {name=p12 lab=iin}
 C {opin.sym} -400 480 0 0 {name=p13 lab=iqp}
 C {opin.sym} -400 520 0 0 {name=p14 lab=iqn}
+C {opin.sym} -400 560 0 0 {name=p15 lab=cmio}
+C {ipin.sym} -400 600 0 0 {name=p16 lab=cmii}
+C {opin.sym} -400 640 0 0 {name=p17 lab=cmqo}
+C {ipin.sym} -400 680 0 0 {name=p18 lab=cmqi}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MREF l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 0 {name=l1 lab=ib}
 C {lab_pin.sym} -20 0 0 1 {name=l2 lab=ib}
@@ -49,18 +53,86 @@ C {lab_pin.sym} 3480 0 0 1 {name=l16 lab=ib}
 C {lab_pin.sym} 3520 -30 0 0 {name=l17 lab=vdda}
 C {lab_pin.sym} 3520 0 0 0 {name=l18 lab=vdda}
 T {quadrature tail, matched to MTI} 3560 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTN l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 0 {name=l19 lab=nref}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 300 0 0 {name=MTNI l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 0 {name=l19 lab=cmio}
 C {lab_pin.sym} -20 300 0 1 {name=l20 lab=ib}
 C {lab_pin.sym} 20 270 0 0 {name=l21 lab=vdda}
 C {lab_pin.sym} 20 300 0 0 {name=l22 lab=vdda}
-T {0.3 uA into the sink diode, copies the tail} 60 240 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MND l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 720 270 0 0 {name=l23 lab=nref}
-C {lab_pin.sym} 680 300 0 1 {name=l24 lab=nref}
+T {fixed half of the sink diode's 0.3 uA} 60 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 300 0 0 {name=MNDI l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 270 0 0 {name=l23 lab=cmio}
+C {lab_pin.sym} 680 300 0 1 {name=l24 lab=cmio}
 C {lab_pin.sym} 720 330 0 0 {name=l25 lab=vss}
 C {lab_pin.sym} 720 300 0 0 {name=l26 lab=vss}
-T {sink reference diode, strong inversion} 760 240 0 0 0.25 0.25 {}
+T {in-phase sink diode, twice a sink} 760 240 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MTNQ l=16u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 0 {name=l103 lab=cmqo}
+C {lab_pin.sym} -20 1500 0 1 {name=l104 lab=ib}
+C {lab_pin.sym} 20 1470 0 0 {name=l105 lab=vdda}
+C {lab_pin.sym} 20 1500 0 0 {name=l106 lab=vdda}
+T {fixed half, as MTNI} 60 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 1500 0 0 {name=MNDQ l=40u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1470 0 0 {name=l107 lab=cmqo}
+C {lab_pin.sym} 680 1500 0 1 {name=l108 lab=cmqo}
+C {lab_pin.sym} 720 1530 0 0 {name=l109 lab=vss}
+C {lab_pin.sym} 720 1500 0 0 {name=l110 lab=vss}
+T {quadrature sink diode, as MNDI} 760 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1500 0 0 {name=MHTI l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1530 0 0 {name=l111 lab=shi}
+C {lab_pin.sym} 1380 1500 0 1 {name=l112 lab=ib}
+C {lab_pin.sym} 1420 1470 0 0 {name=l113 lab=vdda}
+C {lab_pin.sym} 1420 1500 0 0 {name=l114 lab=vdda}
+T {in-phase CM amplifier tail 0.3 uA: trims each sink by -50% to +50%} 1460 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1500 0 0 {name=MHI1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1530 0 0 {name=l115 lab=vss}
+C {lab_pin.sym} 2080 1500 0 1 {name=l116 lab=iip}
+C {lab_pin.sym} 2120 1470 0 0 {name=l117 lab=shi}
+C {lab_pin.sym} 2120 1500 0 0 {name=l118 lab=shi}
+T {senses iip by its gate only: no current after the chopper} 2160 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 1500 0 0 {name=MHI2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1530 0 0 {name=l119 lab=vss}
+C {lab_pin.sym} 2780 1500 0 1 {name=l120 lab=iin}
+C {lab_pin.sym} 2820 1470 0 0 {name=l121 lab=shi}
+C {lab_pin.sym} 2820 1500 0 0 {name=l122 lab=shi}
+T {senses iin, matched to MHI1} 2860 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1500 0 0 {name=MHI3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3520 1530 0 0 {name=l123 lab=cmio}
+C {lab_pin.sym} 3480 1500 0 1 {name=l124 lab=vcm}
+C {lab_pin.sym} 3520 1470 0 0 {name=l125 lab=shi}
+C {lab_pin.sym} 3520 1500 0 0 {name=l126 lab=shi}
+T {vcm side, as wide as both sense devices: half the tail at balance} 3560 1440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MHTQ l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 0 {name=l127 lab=shq}
+C {lab_pin.sym} -20 1800 0 1 {name=l128 lab=ib}
+C {lab_pin.sym} 20 1770 0 0 {name=l129 lab=vdda}
+C {lab_pin.sym} 20 1800 0 0 {name=l130 lab=vdda}
+T {quadrature CM amplifier tail, as MHTI} 60 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 1800 0 0 {name=MHQ1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1830 0 0 {name=l131 lab=vss}
+C {lab_pin.sym} 680 1800 0 1 {name=l132 lab=iqp}
+C {lab_pin.sym} 720 1770 0 0 {name=l133 lab=shq}
+C {lab_pin.sym} 720 1800 0 0 {name=l134 lab=shq}
+T {senses iqp by its gate only} 760 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 1800 0 0 {name=MHQ2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 1830 0 0 {name=l135 lab=vss}
+C {lab_pin.sym} 1380 1800 0 1 {name=l136 lab=iqn}
+C {lab_pin.sym} 1420 1770 0 0 {name=l137 lab=shq}
+C {lab_pin.sym} 1420 1800 0 0 {name=l138 lab=shq}
+T {senses iqn, matched to MHQ1} 1460 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=MHQ3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 1830 0 0 {name=l139 lab=cmqo}
+C {lab_pin.sym} 2080 1800 0 1 {name=l140 lab=vcm}
+C {lab_pin.sym} 2120 1770 0 0 {name=l141 lab=shq}
+C {lab_pin.sym} 2120 1800 0 0 {name=l142 lab=shq}
+T {vcm side, as MHI3} 2160 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=CPCI model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 2800 1770 0 0 {name=l143 lab=cmii}
+C {lab_pin.sym} 2800 1830 0 0 {name=l144 lab=vss}
+T {sink gate line, in-phase} 2860 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cpara.sym} 3500 1800 0 0 {name=CPCQ model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 3500 1770 0 0 {name=l145 lab=cmqi}
+C {lab_pin.sym} 3500 1830 0 0 {name=l146 lab=vss}
+T {sink gate line, quadrature} 3560 1740 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 300 0 0 {name=MI1 l=8u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 330 0 0 {name=l27 lab=d1i}
 C {lab_pin.sym} 1380 300 0 1 {name=l28 lab=ap}
@@ -87,28 +159,28 @@ C {lab_pin.sym} 3520 300 0 0 {name=l42 lab=sq}
 T {quadrature pair, as MI1} 3560 240 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MSI1 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l43 lab=d1i}
-C {lab_pin.sym} -20 600 0 1 {name=l44 lab=nref}
+C {lab_pin.sym} -20 600 0 1 {name=l44 lab=cmii}
 C {lab_pin.sym} 20 630 0 0 {name=l45 lab=vss}
 C {lab_pin.sym} 20 600 0 0 {name=l46 lab=vss}
-T {sink half the tail before the chopper, 0.5% match} 60 540 0 0 0.25 0.25 {}
+T {sink half the tail before the chopper, trimmed by the CM loop, 0.5% match} 60 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 700 600 0 0 {name=MSI2 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 570 0 0 {name=l47 lab=d2i}
-C {lab_pin.sym} 680 600 0 1 {name=l48 lab=nref}
+C {lab_pin.sym} 680 600 0 1 {name=l48 lab=cmii}
 C {lab_pin.sym} 720 630 0 0 {name=l49 lab=vss}
 C {lab_pin.sym} 720 600 0 0 {name=l50 lab=vss}
-T {sink half the tail before the chopper, 0.5% match} 760 540 0 0 0.25 0.25 {}
+T {sink half the tail before the chopper, trimmed by the CM loop, 0.5% match} 760 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 600 0 0 {name=MSQ1 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 570 0 0 {name=l51 lab=d1q}
-C {lab_pin.sym} 1380 600 0 1 {name=l52 lab=nref}
+C {lab_pin.sym} 1380 600 0 1 {name=l52 lab=cmqi}
 C {lab_pin.sym} 1420 630 0 0 {name=l53 lab=vss}
 C {lab_pin.sym} 1420 600 0 0 {name=l54 lab=vss}
-T {sink half the tail before the chopper, 0.5% match} 1460 540 0 0 0.25 0.25 {}
+T {sink half the tail before the chopper, trimmed by the CM loop, 0.5% match} 1460 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 600 0 0 {name=MSQ2 l=40u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l55 lab=d2q}
-C {lab_pin.sym} 2080 600 0 1 {name=l56 lab=nref}
+C {lab_pin.sym} 2080 600 0 1 {name=l56 lab=cmqi}
 C {lab_pin.sym} 2120 630 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 2120 600 0 0 {name=l58 lab=vss}
-T {sink half the tail before the chopper, 0.5% match} 2160 540 0 0 0.25 0.25 {}
+T {sink half the tail before the chopper, trimmed by the CM loop, 0.5% match} 2160 540 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MCI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l59 lab=iip}
 C {lab_pin.sym} 2780 600 0 1 {name=l60 lab=c}

@@ -39,7 +39,7 @@ Rion in iin 10
 Rqop qp iqp 10
 Rqon qn_ iqn 10
 
-X1 vdda vss ib vcm inp inn c cn q qn iip iin iqp iqn rrl_sense
+X1 vdda vss ib vcm inp inn c cn q qn iip iin iqp iqn cmi cmi cmq cmq rrl_sense
 
 .control
 set noaskquit
