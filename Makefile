@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq channel leaf plots test clean
+.PHONY: all setup netlists seq channel leaf sense-error plots test clean
 
 all: netlists seq
 
@@ -39,6 +39,16 @@ channel: all
 leaf: all
 	signoff sim signoff/lacspin.toml sense_leaf --corner tt
 	signoff sim signoff/lacspin.toml gm_leaf --corner tt
+
+# error current after the sense chopper over 30 mismatch seeds, typical and slow-hot
+SENSE_SAMPLES ?= 30
+sense-error: all
+	@for corner in tt ss_hot; do \
+	  signoff sim signoff/lacspin.toml sense_error --corner $$corner --samples $(SENSE_SAMPLES) \
+	    --out build/sense_error/$$corner || exit 1; \
+	  $(PYTHON) scripts/sense_error.py build/sense_error/$$corner --corner $$corner \
+	    --samples $(SENSE_SAMPLES) || exit 1; \
+	done
 
 # datasheet plots from a channel run folder (default: the last make channel)
 RUN ?= build/channel/tt
