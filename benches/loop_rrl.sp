@@ -67,13 +67,14 @@ echo "op_int_q_lo_v = $&op_int_q_lo_v"
 echo "op_int_q_hi_v = $&op_int_q_hi_v"
 
 * in-phase path, quadrature integrator in reset
-ac dec 20 1 10Meg
+ac dec 20 0.01 10Meg
 let t = -(v(vip)-v(vin))/(v(gip)-v(gin))
 let tm = db(t)
 let tp = 180/pi*cph(t)
 meas ac unity_i_hz when tm=0 cross=last
 meas ac phase_i find tp at=unity_i_hz
 meas ac low_i find tp at=20
+meas ac dc_i_db find tm at=0.01
 * a return ratio that leads at unity gain feeds back positively: its margin is negative
 let pm_i = 180 + phase_i - 360*(phase_i gt 0)
 let sign_i = cos((low_i + 90)*pi/180)
@@ -88,13 +89,14 @@ alter vdriveip ac=0
 alter vdrivein ac=0
 alter vdriveqp ac=0.5
 alter vdriveqn ac=-0.5
-ac dec 20 1 10Meg
+ac dec 20 0.01 10Meg
 let t = -(v(vqp)-v(vqn))/(v(gqp)-v(gqn))
 let tm = db(t)
 let tp = 180/pi*cph(t)
 meas ac unity_q_hz when tm=0 cross=last
 meas ac phase_q find tp at=unity_q_hz
 meas ac low_q find tp at=20
+meas ac dc_q_db find tm at=0.01
 let pm_q = 180 + phase_q - 360*(phase_q gt 0)
 let sign_q = cos((low_q + 90)*pi/180)
 set pmq = "$&pm_q"
