@@ -1,56 +1,80 @@
-loop_int: differential loop of the rrl_int Miller integrator, Tian probe at C_int
+loop_int: differential Miller loop of rrl_int, driven by rrl_sense, loaded by rrl_gm, biased from bias; Tian probe at the C_int join
 .param vdd=3.3
 .param vi=1 ii=0
 .include lib/corner_tt.spice
+.include build/netlist/bias.spice
+.include build/netlist/rrl_sense.spice
 .include build/netlist/rrl_int.spice
+.include build/netlist/rrl_gm.spice
 
-* supply, reference, vcm
+* supply and reference
 Vdda vdda 0 {vdd}
-Vss vss 0 0
-Iib ib vss 5u
-Vvcm vcm 0 1.3
-Vrst rsts 0 0
-Rrst rsts rst 1k
+Iref vdda iref 10u
+xbias vdda 0 iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
+Vld ld 0 2.3
+Rsp ld ib_spin 1k
+Rs1 ld ib_s1 1k
+Rs2 ld ib_s2 1k
 
-* sense-like inputs: high-impedance current sources with 15 nA common mode
-Iip 0 inp 15n
-Iin 0 inn 15n
-Cip inp 0 0.1p
-Cin inn 0 0.1p
+* DC servo in place of the ripple loop: it holds the integrator's output balanced and is open
+* above a microhertz
+Bservo vds 0 v=0.3*(v(vip)-v(vin))
+Rservo vds vd 1e9
+Cservo vd 0 1
+Bp sp 0 v=v(vcm)+v(vd)/2
+Bn sn 0 v=v(vcm)-v(vd)/2
+Rp sp inp 1k
+Rn sn inn 1k
 
-* rrl_gm gate load
-CLp outp 0 0.2p
-CLn outn 0 0.2p
+* choppers straight, the quadrature integrator in reset
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Rc hi c 1k
+Rcn lo cn 1k
+Rq hi q 1k
+Rqn lo qn 1k
+Rri lo rsti 1k
+Rrq hi rstq 1k
 
-X1 vdda vss ib vcm inp inn outp outn rst rrl_int
+xsense vdda 0 ib_sense vcm inp inn c cn q qn iip iin iqp iqn cmi cmi cmq cmq rrl_sense
+xint_i vdda 0 ib_int_i vcm iip iin vip vin rsti cip cin icmi icmi rrl_int
+xint_q vdda 0 ib_int_q vcm iqp iqn vqp vqn rstq vqp vqn icmq icmq rrl_int
 
-* Tian probe in series with each C_int (its 55 mOhm lead opened below):
-* voltage in series, current into the integrator input side, differential
-Vtp inp x1.xccip.1 dc 0 ac {vi}
-Vtn inn x1.xccin.1 dc 0 ac {-vi}
-Itp 0 inp dc 0 ac {ii}
-Itn 0 inn dc 0 ac {-ii}
+* feedback transconductors into the folded nodes' potential, enabled
+Vop op 0 0.45
+Ron op outp 10
+Ronn op outn 10
+Roq op outqp 10
+Roqn op outqn 10
+Rdump op dump 10
+Ren hi en 1k
+Renn lo enn 1k
+xgm_i vdda 0 ib_gm_i vip vin outp outn dump en enn rrl_gm
+xgm_q vdda 0 ib_gm_q vqp vqn outqp outqn dump en enn rrl_gm
+
+* Tian probe at the join of each integrator output and its C_int plate:
+* voltage in series, current into the C_int side, differential
+Vtp cip vip dc 0 ac {vi}
+Vtn cin vin dc 0 ac {-vi}
+Itp 0 cip dc 0 ac {ii}
+Itn 0 cin dc 0 ac {-ii}
 
 .control
 set noaskquit
-alter r.x1.xccip.r1 1e12
-alter r.x1.xccin.r1 1e12
 ac dec 20 0.1 1g
-let v1 = (v(inp) - v(inn))/2
+let v1 = (v(cip) - v(cin))/2
 let i1 = (i(Vtp) - i(Vtn))/2
 alterparam vi=0
 alterparam ii=1
 reset
-alter r.x1.xccip.r1 1e12
-alter r.x1.xccin.r1 1e12
 ac dec 20 0.1 1g
-let v2 = (v(inp) - v(inn))/2
+let v2 = (v(cip) - v(cin))/2
 let i2 = (i(Vtp) - i(Vtn))/2
 let t = -1/(1-1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph when tdb=0 fall=1
+meas ac fu when tdb=0 fall=last
+meas ac phu find tph when tdb=0 fall=last
 meas ac t0 find tdb at=0.1
 let pm_deg = 180 + phu
 echo "loop_dc_db = $&t0"

@@ -1,61 +1,136 @@
-loop_int_cm: common-mode feedback loop of rrl_int, Tian probe at the CMFB gate leads
+loop_int_cm: common-mode loops of the ripple loop's integrator, running and in reset; Tian probes at the leaves' CM joins
 .param vdd=3.3
-.param vi=1 ii=0
+.param vi=1 ii=0 brk=1 rst=0
 .include lib/corner_tt.spice
+.include build/netlist/bias.spice
+.include build/netlist/rrl_sense.spice
 .include build/netlist/rrl_int.spice
+.include build/netlist/rrl_gm.spice
 
-* supply, reference, vcm
+* supply and reference
 Vdda vdda 0 {vdd}
-Vss vss 0 0
-Iib ib vss 5u
-Vvcm vcm 0 1.3
-Vrst rsts 0 0
-Rrst rsts rst 1k
+Iref vdda iref 10u
+xbias vdda 0 iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
+Vld ld 0 2.3
+Rsp ld ib_spin 1k
+Rs1 ld ib_s1 1k
+Rs2 ld ib_s2 1k
 
-* sense-like inputs: high-impedance current sources with 15 nA common mode
-Iip 0 inp 15n
-Iin 0 inn 15n
-Cip inp 0 0.1p
-Cin inn 0 0.1p
+* DC servo in place of the ripple loop: it holds the integrator's output balanced and is open
+* above a microhertz
+Bservo vds 0 v=0.3*(v(vip)-v(vin))
+Rservo vds vd 1e9
+Cservo vd 0 1
+Bp sp 0 v=v(vcm)+v(vd)/2
+Bn sn 0 v=v(vcm)-v(vd)/2
+Rp sp inp 1k
+Rn sn inn 1k
 
-* rrl_gm gate load
-CLp outp 0 0.2p
-CLn outn 0 0.2p
+* choppers straight; the in-phase integrator running or in reset, the quadrature one in reset
+Vhi hi 0 {vdd}
+Vlo lo 0 0
+Vrst rsts 0 {vdd*rst}
+Rc hi c 1k
+Rcn lo cn 1k
+Rq hi q 1k
+Rqn lo qn 1k
+Rri rsts rsti 1k
+Rrq hi rstq 1k
 
-X1 vdda vss ib vcm inp inn outp outn rst rrl_int
+xsense vdda 0 ib_sense vcm inp inn c cn q qn iip iin iqp iqn scmo scmi cmq cmq rrl_sense
+xint_i vdda 0 ib_int_i vcm iip iin vip vin rsti vip vin icmo icmi rrl_int
+xint_q vdda 0 ib_int_q vcm iqp iqn vqp vqn rstq vqp vqn icmq icmq rrl_int
 
-* Tian probe in series with each CMFB gate lead (the lead is opened below):
-* voltage in series, current into the CMFB gate side, common mode
-Vcp x1.cmgp outp dc 0 ac {vi}
-Vcn x1.cmgn outn dc 0 ac {vi}
-Icp 0 x1.cmgp dc 0 ac {ii}
-Icn 0 x1.cmgn dc 0 ac {ii}
+* feedback transconductors into the folded nodes' potential, enabled
+Vop op 0 0.45
+Ron op outp 10
+Ronn op outn 10
+Roq op outqp 10
+Roqn op outqn 10
+Rdump op dump 10
+Ren hi en 1k
+Renn lo enn 1k
+xgm_i vdda 0 ib_gm_i vip vin outp outn dump en enn rrl_gm
+xgm_q vdda 0 ib_gm_q vqp vqn outqp outqn dump en enn rrl_gm
 
+* Tian probes at both CM joins, driven one at a time (brk=1 the integrator's CMFB,
+* brk=2 the sense sinks' trim): voltage in series, current into the gate side
+Vti icmi icmo dc 0 ac {vi*(brk==1)}
+Iti 0 icmi dc 0 ac {ii*(brk==1)}
+Vts scmi scmo dc 0 ac {vi*(brk==2)}
+Its 0 scmi dc 0 ac {ii*(brk==2)}
 
 .control
 set noaskquit
-alter n.x1.xrcmp.nr1 m=1e-9
-alter n.x1.xrcmn.nr1 m=1e-9
-ac dec 20 0.1 1g
-let v1 = (v(x1.cmgp) + v(x1.cmgn))/2
-let i1 = (i(Vcp) + i(Vcn))/2
-alterparam vi=0
-alterparam ii=1
-reset
-alter n.x1.xrcmp.nr1 m=1e-9
-alter n.x1.xrcmn.nr1 m=1e-9
-ac dec 20 0.1 1g
-let v2 = (v(x1.cmgp) + v(x1.cmgn))/2
-let i2 = (i(Vcp) + i(Vcn))/2
-let t = -1/(1-1/(2*(ac1.i1*v2 - ac1.v1*i2) + ac1.v1 + i2))
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-meas ac fu when tdb=0 fall=1
-meas ac phu find tph when tdb=0 fall=1
-meas ac t0 find tdb at=0.1
-let pm_deg = 180 + phu
-echo "loop_dc_db = $&t0"
-echo "unity_hz = $&fu"
-echo "pm_deg = $&pm_deg"
+set lowest = 180
+set found = 0
+foreach state 0 1
+  foreach loop 1 2
+    alterparam rst = $state
+    alterparam brk = $loop
+    alterparam vi = 1
+    alterparam ii = 0
+    reset
+    ac dec 20 0.1 1g
+    if $loop = 1
+      let v1 = v(icmi)
+      let i1 = i(Vti)
+    else
+      let v1 = v(scmi)
+      let i1 = i(Vts)
+    end
+    set first = $curplot
+    alterparam vi = 0
+    alterparam ii = 1
+    reset
+    ac dec 20 0.1 1g
+    if $loop = 1
+      let v2 = v(icmi)
+      let i2 = i(Vti)
+    else
+      let v2 = v(scmi)
+      let i2 = i(Vts)
+    end
+    let t = -1/(1-1/(2*({$first}.i1*v2 - {$first}.v1*i2) + {$first}.v1 + i2))
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    let tmax = vecmax(tdb)
+    let tmin = vecmin(tdb)
+    let dcdb = tdb[0]
+    if $loop = 1
+      set name = "integrator CMFB"
+      set tag = "cmfb"
+    else
+      set name = "sense sink trim"
+      set tag = "trim"
+    end
+    if $state = 1
+      set mode = "in reset"
+      set tag = "$tag"_reset
+    else
+      set mode = "running"
+      set tag = "$tag"_running
+    end
+    if tmax > 0
+      if tmin < 0
+        meas ac unity_$tag when tdb=0 fall=last
+        meas ac phase_$tag find tph when tdb=0 fall=last
+        let pm = 180 + phase_$tag
+        echo "$name, $mode: $&pm deg, $&dcdb dB at 0.1 Hz"
+        if $&pm < $lowest
+          set lowest = "$&pm"
+        end
+        set found = 1
+      else
+        echo "$name, $mode: no unity crossing up to 1 GHz"
+      end
+    else
+      echo "$name, $mode: return ratio below 0 dB at every frequency ($&dcdb dB at 0.1 Hz), so no margin to judge"
+    end
+  end
+end
+if $found = 1
+  echo "pm_deg = $lowest"
+end
 .endc
 .end
