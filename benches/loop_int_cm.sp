@@ -99,17 +99,20 @@ foreach state 0 1
     let dcdb = tdb[0]
     if $loop = 1
       set name = "integrator CMFB"
-      set tag = "cmfb"
+      set tag = cmfb_running
+      if $state = 1
+        set tag = cmfb_reset
+      end
     else
       set name = "sense sink trim"
-      set tag = "trim"
+      set tag = trim_running
+      if $state = 1
+        set tag = trim_reset
+      end
     end
+    set mode = "running"
     if $state = 1
       set mode = "in reset"
-      set tag = "$tag"_reset
-    else
-      set mode = "running"
-      set tag = "$tag"_running
     end
     if tmax > 0
       if tmin < 0
