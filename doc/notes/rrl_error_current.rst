@@ -23,7 +23,10 @@ seeds (`make sense-error`, schematic) the worse path spreads 4.9 pA at tt and
 output. The offset ahead of the chopper is about 0.9 nA rms and is chopped.
 Chopper charge injection is not in this DC figure.
 
-The common-mode trim crosses unity at 8.8 kHz (tt) to 13.9 kHz (ff_cold) with
-113 degrees or more, well below the integrator's own CMFB at 1.4 to 1.7 MHz
-(`loop_int_cm`). In reset both loops regulate the same node. The CMFB then
-wins, and the trim's return ratio stays below 0 dB at every frequency.
+The common-mode trim crosses unity at 5.1 kHz (ss_hot), 8.8 kHz (tt) and
+13.9 kHz (ff_cold) with 113 degrees or more, below the integrator's own CMFB
+at 1.2 to 1.7 MHz (`loop_int_cm`, schematic). At ss_cold its return ratio
+flattens within 2.5 dB of unity from 10 to 100 kHz with less than 45 degrees of
+lag, so the crossing (50 kHz) moves easily but the margin stays near 160
+degrees. In reset both loops regulate the same node. The CMFB then wins, and
+the trim's return ratio stays below 0 dB at every frequency.
