@@ -30,25 +30,25 @@ C {lab_pin.sym} 680 0 0 1 {name=l6 lab=ib}
 C {lab_pin.sym} 720 -30 0 0 {name=l7 lab=vdda}
 C {lab_pin.sym} 720 0 0 0 {name=l8 lab=vdda}
 T {pair tail 2 uA} 760 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MIP l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MIP l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 30 0 0 {name=l9 lab=f1}
 C {lab_pin.sym} 1380 0 0 1 {name=l10 lab=inp}
 C {lab_pin.sym} 1420 -30 0 0 {name=l11 lab=tail}
 C {lab_pin.sym} 1420 0 0 0 {name=l12 lab=tail}
-T {pair, weak inversion, 20 uS a side} 1460 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MIN l=2u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {pair, weak inversion, 20 uS a side, 80 um2: its offset over the sense output is an error current} 1460 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 0 0 0 {name=MIN l=2u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 30 0 0 {name=l13 lab=f2}
 C {lab_pin.sym} 2080 0 0 1 {name=l14 lab=inn}
 C {lab_pin.sym} 2120 -30 0 0 {name=l15 lab=tail}
 C {lab_pin.sym} 2120 0 0 0 {name=l16 lab=tail}
 T {pair, matched to MIP} 2160 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MS1 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 0 0 0 {name=MS1 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -30 0 0 {name=l17 lab=f1}
 C {lab_pin.sym} 2780 0 0 1 {name=l18 lab=cmi}
 C {lab_pin.sym} 2820 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 2820 0 0 0 {name=l20 lab=vss}
-T {folding sink 2 uA, gate from cmi (CMFB join), 16 um2 for offset} 2860 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MS2 l=4u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {folding sink 2 uA, gate from cmi (CMFB join), 36 um2: the larger part of the offset that sets the error current} 2860 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 0 0 0 {name=MS2 l=6u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 -30 0 0 {name=l21 lab=f2}
 C {lab_pin.sym} 3480 0 0 1 {name=l22 lab=cmi}
 C {lab_pin.sym} 3520 30 0 0 {name=l23 lab=vss}
@@ -158,14 +158,14 @@ C {lab_pin.sym} 3480 900 0 1 {name=l90 lab=vcm}
 C {lab_pin.sym} 3520 870 0 0 {name=l91 lab=scc}
 C {lab_pin.sym} 3520 900 0 0 {name=l92 lab=scc}
 T {CMFB reference at vcm, 1 uA} 3560 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RCA w=0.5u l=62u model=rhigh body=vss spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RCA w=0.5u l=124u model=rhigh body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 0 1170 0 0 {name=l93 lab=sca}
 C {lab_pin.sym} 0 1230 0 0 {name=l94 lab=scc}
-T {2 MOhm: linear for +-0.5 V a side at 0.5 uA} 60 1140 0 0 0.25 0.25 {}
-C {sg13g2_pr/rhigh.sym} 700 1200 0 0 {name=RCB w=0.5u l=62u model=rhigh body=vss spiceprefix=X b=9 m=1}
+T {4 MOhm: linear for +-1 V a side at 0.5 uA, CMFB crossing near 1 MHz past the wider sinks} 60 1140 0 0 0.25 0.25 {}
+C {sg13g2_pr/rhigh.sym} 700 1200 0 0 {name=RCB w=0.5u l=124u model=rhigh body=vss spiceprefix=X b=9 m=1}
 C {lab_pin.sym} 700 1170 0 0 {name=l95 lab=scb}
 C {lab_pin.sym} 700 1230 0 0 {name=l96 lab=scc}
-T {2 MOhm, matched to RCA} 760 1140 0 0 0.25 0.25 {}
+T {4 MOhm, matched to RCA} 760 1140 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 1200 0 0 {name=MCD l=4u w=2.1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 1170 0 0 {name=l97 lab=cmo}
 C {lab_pin.sym} 1380 1200 0 1 {name=l98 lab=cmo}

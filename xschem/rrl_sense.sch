@@ -181,49 +181,49 @@ C {lab_pin.sym} 2080 600 0 1 {name=l56 lab=cmqi}
 C {lab_pin.sym} 2120 630 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 2120 600 0 0 {name=l58 lab=vss}
 T {sink half the tail before the chopper, trimmed by the CM loop, 0.5% match} 2160 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MCI1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 600 0 0 {name=MCI1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 570 0 0 {name=l59 lab=iip}
 C {lab_pin.sym} 2780 600 0 1 {name=l60 lab=c}
 C {lab_pin.sym} 2820 630 0 0 {name=l61 lab=d2i}
 C {lab_pin.sym} 2820 600 0 0 {name=l62 lab=vss}
 T {chopper c straight, small for charge} 2860 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 600 0 0 {name=MCI2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 600 0 0 {name=MCI2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 570 0 0 {name=l63 lab=iin}
 C {lab_pin.sym} 3480 600 0 1 {name=l64 lab=c}
 C {lab_pin.sym} 3520 630 0 0 {name=l65 lab=d1i}
 C {lab_pin.sym} 3520 600 0 0 {name=l66 lab=vss}
 T {chopper c straight} 3560 540 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MCI3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MCI3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 870 0 0 {name=l67 lab=iin}
 C {lab_pin.sym} -20 900 0 1 {name=l68 lab=cn}
 C {lab_pin.sym} 20 930 0 0 {name=l69 lab=d2i}
 C {lab_pin.sym} 20 900 0 0 {name=l70 lab=vss}
 T {chopper c crossed} 60 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=MCI4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 700 900 0 0 {name=MCI4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 870 0 0 {name=l71 lab=iip}
 C {lab_pin.sym} 680 900 0 1 {name=l72 lab=cn}
 C {lab_pin.sym} 720 930 0 0 {name=l73 lab=d1i}
 C {lab_pin.sym} 720 900 0 0 {name=l74 lab=vss}
 T {chopper c crossed} 760 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MCQ1 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 900 0 0 {name=MCQ1 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 870 0 0 {name=l75 lab=iqp}
 C {lab_pin.sym} 1380 900 0 1 {name=l76 lab=q}
 C {lab_pin.sym} 1420 930 0 0 {name=l77 lab=d2q}
 C {lab_pin.sym} 1420 900 0 0 {name=l78 lab=vss}
 T {chopper q straight} 1460 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MCQ2 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 900 0 0 {name=MCQ2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 870 0 0 {name=l79 lab=iqn}
 C {lab_pin.sym} 2080 900 0 1 {name=l80 lab=q}
 C {lab_pin.sym} 2120 930 0 0 {name=l81 lab=d1q}
 C {lab_pin.sym} 2120 900 0 0 {name=l82 lab=vss}
 T {chopper q straight} 2160 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MCQ3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 900 0 0 {name=MCQ3 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 870 0 0 {name=l83 lab=iqn}
 C {lab_pin.sym} 2780 900 0 1 {name=l84 lab=qn}
 C {lab_pin.sym} 2820 930 0 0 {name=l85 lab=d2q}
 C {lab_pin.sym} 2820 900 0 0 {name=l86 lab=vss}
 T {chopper q crossed} 2860 840 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 900 0 0 {name=MCQ4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 900 0 0 {name=MCQ4 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 870 0 0 {name=l87 lab=iqp}
 C {lab_pin.sym} 3480 900 0 1 {name=l88 lab=qn}
 C {lab_pin.sym} 3520 930 0 0 {name=l89 lab=d1q}

@@ -60,10 +60,10 @@ let x = v(vip)-v(vin)
 let g = deriv(x)/deriv(v(vd))
 let gdb = db(abs(g))
 meas dc g0db find gdb at=0
-* the integrator's swing ends where its DC gain has fallen 40 dB below its gain at balance
-let gdrop = g0db - gdb
-meas dc xpos when gdrop=40 from=0 cross=1
-meas dc xneg when gdrop=40 to=0 cross=last
+* the integrator's swing ends where the gain from sense input to integrator output falls to 60 dB,
+* which leaves the held loop about 68 dB at DC
+meas dc xpos when gdb=60 from=0 cross=1
+meas dc xneg when gdb=60 to=0 cross=last
 let idiff = (i(Vop) - i(Von))/2
 meas dc ipos find idiff at=$&xpos
 meas dc ineg find idiff at=$&xneg
