@@ -40,14 +40,18 @@ leaf: all
 	signoff sim signoff/lacspin.toml sense_leaf --corner tt
 	signoff sim signoff/lacspin.toml gm_leaf --corner tt
 
-# error current after the sense chopper over 30 mismatch seeds, typical and slow-hot
+# error current after the sense chopper over 30 mismatch seeds, typical and slow-hot:
+# DC with each chopper state held (sense_error), then with the choppers running (sense_chop)
 SENSE_SAMPLES ?= 30
 sense-error: all
-	@for corner in tt ss_hot; do \
-	  signoff sim signoff/lacspin.toml sense_error --corner $$corner --samples $(SENSE_SAMPLES) \
-	    --out build/sense_error/$$corner || exit 1; \
-	  $(PYTHON) scripts/sense_error.py build/sense_error/$$corner --corner $$corner \
-	    --samples $(SENSE_SAMPLES) || exit 1; \
+	@for bench in sense_error sense_chop; do \
+	  prefix=$$( [ $$bench = sense_chop ] && echo chop_ ); \
+	  for corner in tt ss_hot; do \
+	    signoff sim signoff/lacspin.toml $$bench --corner $$corner --samples $(SENSE_SAMPLES) -j 2 \
+	      --out build/$$bench/$$corner || exit 1; \
+	    $(PYTHON) scripts/sense_error.py build/$$bench/$$corner --corner $$corner \
+	      --samples $(SENSE_SAMPLES) --prefix "$$prefix" || exit 1; \
+	  done; \
 	done
 
 # datasheet plots from a channel run folder (default: the last make channel)

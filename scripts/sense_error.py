@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Error current after the sense chopper over mismatch samples of the sense_error bench.
+"""Error current after the sense chopper over mismatch samples of the sense_error or sense_chop bench.
 
 Reads each sample's run.log under the folder that `signoff sim ... --out FOLDER` wrote, prints
 every sample's error current of both paths and each path's 3-sigma spread, and exits non-zero
@@ -29,10 +29,10 @@ def read_figures(text):
     return figures
 
 
-def sample_errors(text):
+def sample_errors(text, prefix=""):
     figures = read_figures(text)
     values = []
-    for name in PATHS:
+    for name in (prefix + path for path in PATHS):
         if name not in figures:
             raise BenchError(f"no {name} in the log")
         try:
@@ -45,7 +45,7 @@ def sample_errors(text):
     return tuple(values)
 
 
-def collect(folder, corner, samples):
+def collect(folder, corner, samples, prefix=""):
     runs = {}
     for log in pathlib.Path(folder).rglob(f"{corner}_sample_*/run.log"):
         match = SAMPLE.search(log.parent.name)
@@ -57,7 +57,7 @@ def collect(folder, corner, samples):
     table = []
     for n in range(1, samples + 1):
         try:
-            table.append((n,) + sample_errors(runs[n].read_text()))
+            table.append((n,) + sample_errors(runs[n].read_text(), prefix))
         except BenchError as error:
             raise BenchError(f"sample {n} at {corner}: {error}")
     return table
@@ -85,24 +85,25 @@ def main(argv=None):
     parser.add_argument("--corner", required=True)
     parser.add_argument("--samples", type=int, required=True)
     parser.add_argument("--budget-pa", type=float, default=17.0)
+    parser.add_argument("--prefix", default="", help="figure names' prefix, chop_ for sense_chop")
     args = parser.parse_args(argv)
 
     try:
-        table = collect(args.folder, args.corner, args.samples)
+        table = collect(args.folder, args.corner, args.samples, args.prefix)
         spreads, worst = summarize(table)
     except BenchError as error:
         print(f"sense_error: {error}", file=sys.stderr)
         return 1
 
-    print(f"{args.corner}: error current after the sense chopper, pA")
+    print(f"{args.corner}: {args.prefix}error current after the sense chopper, pA")
     print("sample  in-phase  quadrature")
     for n, in_phase, quadrature in table:
         print(f"{n:6d}  {in_phase:8.3f}  {quadrature:10.3f}")
     for name in PATHS:
         mean, spread = spreads[name]
-        print(f"{name}: mean {mean:.3f}, 3 sigma {spread:.3f}")
+        print(f"{args.prefix}{name}: mean {mean:.3f}, 3 sigma {spread:.3f}")
     spread = spreads[worst][1]
-    print(f"error_3sigma_pa = {spread:.3f}")
+    print(f"{args.prefix}error_3sigma_pa = {spread:.3f}")
     if spread > args.budget_pa:
         print(f"sense_error: {worst} spreads {spread:.3f} pA (3 sigma) against {args.budget_pa} pA",
               file=sys.stderr)

@@ -11,13 +11,13 @@ sense_error = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sense_error)
 
 
-def write_runs(folder, corner, rows):
+def write_runs(folder, corner, rows, prefix=""):
     for n, (in_phase, quadrature) in enumerate(rows, start=1):
         run = folder / "spec" / "sense_error" / f"{corner}_sample_{n}"
         run.mkdir(parents=True)
         (run / "run.log").write_text(
             "Doing analysis at TEMP = 25.000000\n"
-            f"gm_i_ns = 9.4\nerror_i_pa = {in_phase}\nerror_q_pa = {quadrature}\n")
+            f"gm_i_ns = 9.4\n{prefix}error_i_pa = {in_phase}\n{prefix}error_q_pa = {quadrature}\n")
 
 
 def test_three_sigma_known_answer():
@@ -101,3 +101,15 @@ def test_garbled_figure_fails(tmp_path, garbled):
 def test_single_sample_has_no_spread():
     with pytest.raises(sense_error.BenchError):
         sense_error.three_sigma([1.0])
+
+
+def test_prefix_reads_chopped_figures(tmp_path, capsys):
+    write_runs(tmp_path, "tt", [(4.0, 1.0), (-4.0, -1.0), (4.0, 1.0)], prefix="chop_")
+    assert sense_error.main([str(tmp_path), "--corner", "tt", "--samples", "3", "--prefix", "chop_"]) == 0
+    assert "chop_error_3sigma_pa = 13.856" in capsys.readouterr().out
+
+
+def test_prefix_does_not_read_other_figures(tmp_path):
+    write_runs(tmp_path, "tt", [(4.0, 1.0), (-4.0, -1.0)])
+    with pytest.raises(sense_error.BenchError):
+        sense_error.collect(tmp_path, "tt", 2, prefix="chop_")
