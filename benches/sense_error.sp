@@ -43,7 +43,7 @@ Rrq rqs rstq 1k
 Icali iin iip {ical*si}
 Icalq iqn iqp {ical*sq}
 
-xsense vdda 0 ib_sense vcm inp inn c cn q qn iip iin iqp iqn cmi cmi cmq cmq rrl_sense
+xsense vdda 0 ib_sense vip vin vqp vqn inp inn c cn q qn iip iin iqp iqn cmi cmi cmq cmq rrl_sense
 xint_i vdda 0 ib_int_i vcm iip iin vip vin rsti vip vin icmi icmi rrl_int
 xint_q vdda 0 ib_int_q vcm iqp iqn vqp vqn rstq vqp vqn icmq icmq rrl_int
 

@@ -15,7 +15,7 @@ xstage1 vdda vss ib_s1 vcm inp inn fbp fbn o1p o1n vg2 ifip ifin ifqp ifqn dump
 xstage2 vdda vss ib_s2 vcm o1p o1n outp outn vg2 cm2o cm2i stage2
 
 * ripple reduction loop
-xsense vdda vss ib_sense vcm outp outn h_c h_cn h_q h_qn iip iin iqp iqn scm_i scm_i scm_q scm_q rrl_sense
+xsense vdda vss ib_sense vip vin vqp vqn outp outn h_c h_cn h_q h_qn iip iin iqp iqn scm_i scm_i scm_q scm_q rrl_sense
 xint_i vdda vss ib_int_i vcm iip iin vip vin h_irst vip vin icm_i icm_i rrl_int
 xint_q vdda vss ib_int_q vcm iqp iqn vqp vqn h_rst_q vqp vqn icm_q icm_q rrl_int
 * A positive output offset lowers vip, which must raise the current into ifip:

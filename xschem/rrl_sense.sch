@@ -4,11 +4,14 @@ K {}
 V {}
 S {}
 E {}
-T {rrl_sense: 1/190 attenuator, weak-inversion PMOS pairs, output choppers c and q, about 8 nS a pair; the integrators' input CM trims the sinks ahead of the choppers} 0 -200 0 0 0.6 0.6 {}
+T {rrl_sense: 1/190 attenuator, weak-inversion PMOS pairs, output choppers c and q, about 8 nS a pair; the integrators' input CM, against their output CM, trims the sinks ahead of the choppers} 0 -200 0 0 0.6 0.6 {}
 C {iopin.sym} -400 0 0 0 {name=p1 lab=vdda}
 C {iopin.sym} -400 40 0 0 {name=p2 lab=vss}
 C {iopin.sym} -400 80 0 0 {name=p3 lab=ib}
-C {ipin.sym} -400 120 0 0 {name=p4 lab=vcm}
+C {ipin.sym} -400 120 0 0 {name=p4 lab=vip}
+C {ipin.sym} -400 720 0 0 {name=p19 lab=vin}
+C {ipin.sym} -400 760 0 0 {name=p20 lab=vqp}
+C {ipin.sym} -400 800 0 0 {name=p21 lab=vqn}
 C {ipin.sym} -400 160 0 0 {name=p5 lab=inp}
 C {ipin.sym} -400 200 0 0 {name=p6 lab=inn}
 C {ipin.sym} -400 240 0 0 {name=p7 lab=c}
@@ -95,12 +98,12 @@ C {lab_pin.sym} 2780 1500 0 1 {name=l120 lab=iin}
 C {lab_pin.sym} 2820 1470 0 0 {name=l121 lab=shi}
 C {lab_pin.sym} 2820 1500 0 0 {name=l122 lab=shi}
 T {senses iin, matched to MHI1} 2860 1440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1500 0 0 {name=MHI3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3500 1500 0 0 {name=MHI3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3520 1530 0 0 {name=l123 lab=cmio}
-C {lab_pin.sym} 3480 1500 0 1 {name=l124 lab=vcm}
+C {lab_pin.sym} 3480 1500 0 1 {name=l124 lab=vip}
 C {lab_pin.sym} 3520 1470 0 0 {name=l125 lab=shi}
 C {lab_pin.sym} 3520 1500 0 0 {name=l126 lab=shi}
-T {vcm side, as wide as both sense devices: half the tail at balance} 3560 1440 0 0 0.25 0.25 {}
+T {senses the integrator output vip: the trim sets the input CM to the output CM, so it rests while the reset joins them} 3560 1440 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 1800 0 0 {name=MHTQ l=8u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1830 0 0 {name=l127 lab=shq}
 C {lab_pin.sym} -20 1800 0 1 {name=l128 lab=ib}
@@ -119,12 +122,24 @@ C {lab_pin.sym} 1380 1800 0 1 {name=l136 lab=iqn}
 C {lab_pin.sym} 1420 1770 0 0 {name=l137 lab=shq}
 C {lab_pin.sym} 1420 1800 0 0 {name=l138 lab=shq}
 T {senses iqn, matched to MHQ1} 1460 1740 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=MHQ3 l=2u w=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 1800 0 0 {name=MHQ3 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2120 1830 0 0 {name=l139 lab=cmqo}
-C {lab_pin.sym} 2080 1800 0 1 {name=l140 lab=vcm}
+C {lab_pin.sym} 2080 1800 0 1 {name=l140 lab=vqp}
 C {lab_pin.sym} 2120 1770 0 0 {name=l141 lab=shq}
 C {lab_pin.sym} 2120 1800 0 0 {name=l142 lab=shq}
-T {vcm side, as MHI3} 2160 1740 0 0 0.25 0.25 {}
+T {senses vqp, as MHI3} 2160 1740 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 2100 0 0 {name=MHQ4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 2130 0 0 {name=l147 lab=cmqo}
+C {lab_pin.sym} 2080 2100 0 1 {name=l148 lab=vqn}
+C {lab_pin.sym} 2120 2070 0 0 {name=l149 lab=shq}
+C {lab_pin.sym} 2120 2100 0 0 {name=l150 lab=shq}
+T {senses vqn, matched to MHQ3} 2160 2040 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 2100 0 0 {name=MHI4 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 2130 0 0 {name=l151 lab=cmio}
+C {lab_pin.sym} 1380 2100 0 1 {name=l152 lab=vin}
+C {lab_pin.sym} 1420 2070 0 0 {name=l153 lab=shi}
+C {lab_pin.sym} 1420 2100 0 0 {name=l154 lab=shi}
+T {senses vin, matched to MHI3} 1460 2040 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cpara.sym} 2800 1800 0 0 {name=CPCI model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 2800 1770 0 0 {name=l143 lab=cmii}
 C {lab_pin.sym} 2800 1830 0 0 {name=l144 lab=vss}

@@ -9,7 +9,6 @@ rrl_sense leaf bench: transfer over +-1.8 V and ripple gm under the 1 kHz tone
 Vdda vdda 0 {vdd}
 Vss vss 0 0
 Iib ib vss 5u
-Vvcm vcm 0 1.3
 
 * differential input: DC part vd, 0.7 V 1 kHz tone and 20 mV 10 kHz ripple when tone=1
 Vcm cm 0 1.3
@@ -39,7 +38,7 @@ Rion in iin 10
 Rqop qp iqp 10
 Rqon qn_ iqn 10
 
-X1 vdda vss ib vcm inp inn c cn q qn iip iin iqp iqn cmi cmi cmq cmq rrl_sense
+X1 vdda vss ib ip in qp qn_ inp inn c cn q qn iip iin iqp iqn cmi cmi cmq cmq rrl_sense
 
 .control
 set noaskquit
