@@ -20,6 +20,9 @@ process it moves by under 1 mV, so the crossings (slow and cold, fast and hot
 at 3.0 V) read 1.182 V. The spread left is the supply's, +-0.118 V over 3.0 to
 3.6 V, a little over the plan's +-0.1 V.
 
-In `loop_rrl` at ss_cold (schematic) the output common mode is now 1.156 V,
-the sense outputs 1.19 V and the integrator outputs 1.21 V, and each path
-crosses unity at 793 Hz with 88.7 degrees.
+In `loop_rrl` at ss_cold on 3.0 V (schematic) the output common mode is now
+1.156 V, the sense outputs and integrator inputs 1.12 V and the integrator
+outputs 1.11 to 1.13 V, and each path crosses unity at 793 Hz with 88.7
+degrees. The `range_leaf` bench there gives the integrator 1.67 V of
+differential swing before its gain falls to 60 dB, where the feedback
+transconductor delivers 3.3 uA.

@@ -10,23 +10,31 @@ settled with 19 to 58 mV of ripple at the output.
 Fix: the integrator has no hold of its own. Its inputs see only the sense
 choppers, the gates of its input pair, the gates of the sense block's
 common-mode amplifier and its reset switch. That amplifier (one for each path,
-0.3 uA tail) compares the gates of the two integrator inputs with vcm and trims
-the sense sinks ahead of the choppers by -50% to +50%, so the sinks' own
-mismatch is chopped like the pair's. Half of each sink diode's current is
-fixed, half comes from the amplifier.
+0.3 uA tail) compares the common mode of the integrator's inputs with that of
+its outputs, which the integrator's CMFB holds at vcm, and trims the sense
+sinks ahead of the choppers by -50% to +50%, so the sinks' own mismatch is
+chopped like the pair's. Half of each sink diode's current is fixed, half
+comes from the amplifier. Because it compares input with output, the trim
+rests while the reset switch joins them: a first version that compared the
+inputs with vcm fought the CMFB over that node in reset.
 
 The `sense_error` bench holds each path at the sense input that nulls the
 integrator's input current, once with the chopper straight and once crossed,
-and takes the part that does not flip as the error current. Over 30 mismatch
-seeds (`make sense-error`, schematic) the worse path spreads 4.9 pA at tt and
-5.7 pA at ss_hot (3 sigma), against 17 pA, that is 0.5 and 0.85 mV at the
-output. The offset ahead of the chopper is about 0.9 nA rms and is chopped.
-Chopper charge injection is not in this DC figure.
+and takes the part that does not flip as the error current. `sense_chop` runs
+both choppers at 10 kHz and reads the drift of each integrator over ten
+periods, so charge injection and the chopper's switched capacitance count too.
+`make sense-error` runs both over 30 mismatch seeds at tt and ss_hot; the
+figures are in the table below (schematic, 3 sigma of the worse path).
 
-The common-mode trim crosses unity at 5.1 kHz (ss_hot), 8.8 kHz (tt) and
-13.9 kHz (ff_cold) with 113 degrees or more, below the integrator's own CMFB
-at 1.2 to 1.7 MHz (`loop_int_cm`, schematic). At ss_cold its return ratio
-flattens within 2.5 dB of unity from 10 to 100 kHz with less than 45 degrees of
-lag, so the crossing (50 kHz) moves easily but the margin stays near 160
-degrees. In reset both loops regulate the same node. The CMFB then wins, and
-the trim's return ratio stays below 0 dB at every frequency.
+=========  =========  =========  ==========
+bench      tt         ss_hot     budget
+=========  =========  =========  ==========
+DC         DC_TT      DC_SH      17 pA (12 pA at ss_hot's 6.7 nS)
+chopped    CH_TT      CH_SH      as above
+=========  =========  =========  ==========
+
+The offset ahead of the chopper is about 0.9 nA rms and is chopped.
+
+The trim crosses unity at 4.6 kHz (ss_hot) to 10.6 kHz (ff_cold) with 88
+degrees or more, below the integrator's own CMFB at 0.5 to 0.9 MHz
+(`loop_int_cm`, schematic). In reset its return ratio stays near -54 dB.

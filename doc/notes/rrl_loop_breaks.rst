@@ -12,7 +12,7 @@ plates (cip, cin) beside the outputs, the CMFB (cmo, cmi) and the sense trims
 (cmio, cmii, cmqo, cmqi). The benches drive the integrator through `rrl_sense`,
 load it with `rrl_gm`, bias all three from `bias`, and hold the differential
 operating point with a servo at the sense input that opens above a microhertz.
-Each loop is broken at its join with a Tian probe. `loop_int` reads 82.0 to
-83.9 degrees at 5.4 to 9.4 MHz and `loop_int_cm` 69.6 to 78.4 degrees
-(lowest of the CMFB and the trim, running and in reset) at the four corners
-(schematic).
+Each loop is broken at its join with a Tian probe. At the four corners
+(schematic) `loop_int` reads 81.2 to 83.2 degrees at 4.7 to 8.1 MHz, and
+`loop_int_cm` 73.8 to 81.8 degrees, the lowest of the CMFB and the sense trim,
+each running and in reset.
