@@ -29,8 +29,8 @@ figures are in the table below (schematic, 3 sigma of the worse path).
 =========  =========  =========  ==========
 bench      tt         ss_hot     budget
 =========  =========  =========  ==========
-DC         DC_TT      DC_SH      17 pA (12 pA at ss_hot's 6.7 nS)
-chopped    CH_TT      CH_SH      as above
+DC         2.9 pA     3.4 pA     17 pA (12 pA at ss_hot's 6.7 nS)
+chopped    5.2 pA     6.0 pA     as above
 =========  =========  =========  ==========
 
 The offset ahead of the chopper is about 0.9 nA rms and is chopped.
