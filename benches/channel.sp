@@ -4,7 +4,7 @@ channel: whole channel from a supply ramp, sequencer in d_cosim, ripple loop ena
 .param t_rst=20u
 * The third clock edge after rst_n rises starts tick 1; settle ends 126 ticks later, on the
 * tick-63 edge of the second spin period. The tone's phase there is @RELEASE_DEG@ degrees.
-.param t_release=221.33u
+.param t_release=221.10u
 .param tone_phase={@RELEASE_DEG@ - 360*1k*t_release}
 
 * supplies: vddd ramps first so that the level shifters' inputs are defined before vdda rises
@@ -17,7 +17,13 @@ cvdda vdda 0 1n
 iref vdda iref 10u
 
 * 640 kHz clock with 20 ns edges, reset and loop enable, each through 100 Ohm
-vclk clk_src 0 pulse(0 {vddd} 1u 20n 20n 761.25n 1.5625u)
+* The clock is XSPICE's square source, whose corners are temporary breakpoints: ngspice lands a
+* step on each corner without restarting the step size, where a PULSE corner would cost a dozen
+* points. Its first rising edge starts at 0.78125 us.
+vclk_freq clk_freq 0 1
+aclk clk_freq clk_src clock_source
+.model clock_source square(cntl_array=[0 2] freq_array=[640k 640k] out_low=0 out_high={vddd}
++ duty_cycle=0.5 rise_time=20n fall_time=20n)
 rclk clk_src clk 100
 vrst rst_src 0 pwl(0 0 {t_rst} 0 {t_rst+5n} {vddd})
 rrst rst_src rst_n 100

@@ -17,8 +17,12 @@ import measure  # noqa: E402
 # The loop-on run releases settle at the tone's peak, the worst stored Hall sample for the loop.
 # The loop-off run releases at a zero crossing, so that its ripple is the plate's and the first
 # stage's own and not a start-up sample that no loop-off run could ever lose.
-RUNS = {"on": {"rrl_en": 1, "tstop": "5.5m", "release_deg": 90},
-        "off": {"rrl_en": 0, "tstop": "1.5m", "release_deg": 0}}
+# The loop-on run ends ten periods after the latest settling that the bench can judge: rst_n rises
+# at 20 us, the first P1 after it starts about 4 us later, and 50 whole periods from there hold the
+# settling row's 40 periods and the 10 final ones. The loop-off run needs the amplifier settled
+# after the release at 221 us and then its 10 measured periods.
+RUNS = {"on": {"rrl_en": 1, "tstop": "5.03m", "release_deg": 90},
+        "off": {"rrl_en": 0, "tstop": "1.3m", "release_deg": 0}}
 TOKENS = ("@HEADER@", "@RRL_EN@", "@TSTOP@", "@OUT@")
 DATA = "channel.dat"
 FLOOR = 5e-3
@@ -171,6 +175,9 @@ def figures(folder, floor, log):
     except measure.NotSettledError as error:
         log(f"settle_periods omitted: {error}")
         settle, magnitudes, final = None, error.magnitudes, error.final
+    if magnitudes is not None:
+        latest = (len(magnitudes) - MEASURED_PERIODS) + (measure.first_period_start(on.t_start, on.t_p1) - on.t_start) / measure.SPIN_PERIOD
+        log(f"settling: the latest that this run can judge is {latest:.2f} periods after rst_n rises")
     log(f"settling: final {final * 1e3:.4f} mV; per period from the first P1 after rst_n, mV: "
         + " ".join(f"{value * 1e3:.3f}" for value in magnitudes))
 

@@ -191,6 +191,11 @@ def suppression(off, on, floor):
     }
 
 
+def first_period_start(t_start, t_p1, period=SPIN_PERIOD):
+    """Start of the first whole spin period at or after t_start, on the P1 grid through t_p1."""
+    return t_p1 + math.ceil((t_start - t_p1) / period - 1e-6) * period
+
+
 def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=TONE, tolerance_db=1.0,
                   floor=0.0):
     """Per-period 10 kHz magnitudes from the first P1 at or after t_start, and the settling count.
@@ -214,7 +219,7 @@ def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=T
     if not t[0] <= t_start < t[-1]:
         raise ValueError(f"start {t_start:.9g} s lies outside the record")
 
-    first = t_p1 + math.ceil((t_start - t_p1) / period - 1e-6) * period
+    first = first_period_start(t_start, t_p1, period)
     count = int(math.floor((t[-1] - first) / period + 1e-9))
     if count <= final_periods:
         raise ValueError(f"record holds {max(count, 0)} whole periods after the start, {final_periods} are kept as final")

@@ -23,5 +23,13 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -d "${PDK_ROOT}/ihp-sg13g2" ]; then
   exit 1
 fi
 
-# Python packages the scripts and tests import
-python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
+# Python packages the scripts and tests import: from PyPI, or from Debian where python3 is
+# Debian's own and refuses pip installs (PEP 668)
+if ! python3 -c 'import numpy, pytest, matplotlib' >/dev/null 2>&1; then
+  if ! python3 -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib; then
+    echo "setup: pip refused; installing Debian's python3 packages"
+    apt-get update -qq
+    DEBIAN_FRONTEND=noninteractive apt-get install -y -qq python3-numpy python3-pytest python3-matplotlib
+  fi
+fi
+python3 -c 'import numpy, pytest, matplotlib'

@@ -67,13 +67,15 @@ def test_known_figures(bench, tmp_path):
     assert figures["power_mw"] == pytest.approx(power, abs=1e-3)
 
     # decks, start-up files and log
-    for name, enable, stop in (("on", "1", "5.5m"), ("off", "0", "1.5m")):
+    for name, enable, stop in (("on", "1", "5.03m"), ("off", "0", "1.3m")):
         deck = (tmp_path / "run" / name / "channel.sp").read_text()
         assert f"rrl_en={enable}" in deck and f"tran 100n {stop}" in deck and "wrdata channel.dat" in deck
         assert "corner_tt.spice" in deck and "lacspin.spice" in deck
         init = (tmp_path / "run" / name / ".spiceinit").read_text()
         assert "set num_threads=1" in init and "num_threads=4" not in init
     assert "in-phase 40.0" in log and "quadrature 33.9" in log and "judged above 5 mV" in log
+    # 48 whole periods from the first P1 a quarter period after rst_n, 10 of them final
+    assert "the latest that this run can judge is 38.25 periods" in log
 
 
 @pytest.mark.parametrize("mode", ["exit1_off", "garbage", "short", "error_log", "no_data"])
