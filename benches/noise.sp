@@ -1,29 +1,67 @@
-noise: input-referred noise at 1 kHz, P1 held, ripple loop disabled, plate noiseless
+noise: held .noise sweep for the chopped input-referred noise estimate, P1 held, integrators in reset
 .param vdd=3.3 vddd=1.2
 .include lib/plate.spice
 .include lib/held_p1.spice
 .include ../spice/lacspin_core.spice
+
+* spinning and blanking; the read switches are on for slots 1 to 13 of each 16-tick phase
+.csparam blanked_fraction = {3/16}
+.csparam phase_time = 25u
+.csparam spin_frequency = 10k
+.csparam signal_frequency = 1k
+.csparam last_harmonic = 15
+* the two 40 pF input capacitors in series, as a read-open edge samples them differentially
+.csparam sample_capacitance = 20p
 
 * supplies and reference
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 iref vdda iref 10u
 
-* noiseless plate, Hall emf as a series source at contact B
-xplate pa pbi pc pd hall plate noisy=0
+* plate with its thermal noise, which the estimate logs and leaves out; Hall emf in series at contact B
+xplate pa pbi pc pd hall plate noisy=1
 vhb pb pbi dc 0 ac 1
 
-* channel with held controls, outputs into 10 pF
-xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en held_p1
-xdut vdda 0 vddd iref pa pb pc pd outp outn b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en lacspin_core
+* P1 controls with the feedback transconductors connected
+xhold vddd 0 b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en held_p1_loop
+xctrl vdda 0 vddd b1 b2 b3 b4 r1 r2 r3 r4 c q c2 fa fb tie en
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_en h_enn lacspin_ctrl
+
+* both integrators held in reset by the bench, so that no loop forms while their noise counts
+vrst rst_src 0 {vddd}
+rrst rst_src rst 100
+xbufr l_rst rst vddd 0 sg13g2_buf_1
+xlsr vddd vdda 0 l_rst h_rst sg13g2_LevelUp
+
+* channel with every loop of lacspin_core closed, outputs into 10 pF
+xdut vdda 0 iref pa pb pc pd outp outn outp outn cm1 cm1 cm2 cm2 vip vin vip vin vqp vqn vqp vqn
++ h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 h_c h_cn h_q h_qn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie h_rst h_rst h_en h_enn lacspin_analog
 cloadp outp 0 10p
 cloadn outn 0 10p
 
 .control
-noise v(outp,outn) vhb lin 1 1k 1k 1
-setplot noise1
-let vn_nv = inoise_spectrum*1e9
-echo "vn_nv = $&vn_nv"
-print all > noise_devices.txt
+* parameters first, then every device's density at the signal frequency and at each odd harmonic's sidebands
+echo "temperature = $temp" > noise_listing.txt
+echo "blanked_fraction = $&blanked_fraction" >> noise_listing.txt
+echo "phase_time = $&phase_time" >> noise_listing.txt
+echo "spin_frequency = $&spin_frequency" >> noise_listing.txt
+echo "signal_frequency = $&signal_frequency" >> noise_listing.txt
+echo "last_harmonic = $&last_harmonic" >> noise_listing.txt
+echo "sample_capacitance = $&sample_capacitance" >> noise_listing.txt
+noise v(outp,outn) vhb lin 1 $&signal_frequency $&signal_frequency 1
+print all >> noise_listing.txt
+destroy all
+let k = 1
+while k <= last_harmonic
+  let below = k*spin_frequency - signal_frequency
+  let above = k*spin_frequency + signal_frequency
+  noise v(outp,outn) vhb lin 1 $&below $&below 1
+  print all >> noise_listing.txt
+  destroy all
+  noise v(outp,outn) vhb lin 1 $&above $&above 1
+  print all >> noise_listing.txt
+  destroy all
+  let k = k + 2
+end
 .endc
 .end

@@ -1,70 +1,317 @@
 #!/usr/bin/env python3
-"""Group the per-device output noise of an ngspice .noise run and print each group's share."""
-import argparse
+"""Gather the device noise of an ngspice .noise listing into the channel's device groups."""
 import math
 import re
-import sys
+from pathlib import Path
 
-# one device's total: onoise_<path>.<element> = value, where the element is a kit MOS or a plain name;
-# its separate sources (_flicker, _idid, 'nr1_body thermal noise', ...) are skipped
-DEVICE = re.compile(r"^onoise_(?:[a-z]\.)?(?P<path>\S+)\.(?P<element>n?sg13_[a-z]+_[a-z]+|[a-z]+\d*)\s*=\s*(?P<value>\S+)$")
-TOTAL = re.compile(r"^onoise_spectrum\s*=\s*(\S+)$")
-INPUT = re.compile(r"^inoise_spectrum\s*=\s*(\S+)$")
+SPUN, AFTER, PLATE = "spun", "after", "plate"
+
+# Groups ahead of the demodulators are spun: in the running channel their noise reaches the signal
+# band only from the spinning harmonics. Groups after them reach it as they are.
+DOMAINS = {
+    "read switches": SPUN,
+    "plate bias": SPUN,
+    "Cin": SPUN,
+    "Cfb": SPUN,
+    "pseudo-resistors": SPUN,
+    "settle switches": SPUN,
+    "feedback chopper": SPUN,
+    "input pair": SPUN,
+    "tail": SPUN,
+    "folding sinks": SPUN,
+    "output-side sources": SPUN,
+    "output-side chopper": SPUN,
+    "injection chopper": SPUN,
+    "feedback transconductors": SPUN,
+    "integrators": SPUN,
+    "sense choppers": SPUN,
+    "demodulator": AFTER,
+    "cascodes": AFTER,
+    "stage1 bias and CMFB": AFTER,
+    "stage2": AFTER,
+    "sense transconductor": AFTER,
+    "bias, other": AFTER,
+    "control drivers": AFTER,
+    "bench": AFTER,
+    "plate": PLATE,
+}
+
+# groups that the held channel always has; an empty one means the rules lost their nets
+REQUIRED = ("read switches", "plate bias", "Cin", "pseudo-resistors", "input pair", "tail", "folding sinks",
+            "output-side sources", "cascodes", "stage2", "feedback transconductors", "integrators", "plate")
+
+FOLDED = {"ifip", "ifin"}
+STAGE1_OUT = {"o1p", "o1n"}
 
 
-def read(lines):
-    """Output noise power of each device path and the run's output and input totals."""
-    devices, total, referred = {}, None, None
-    for line in lines:
-        line = line.strip()
-        if not line or line.startswith("frequency"):
+class Element:
+    def __init__(self, name, nets, model):
+        self.name, self.nets, self.model = name, nets, model
+
+    @property
+    def mos(self):
+        return re.fullmatch(r"sg13_(hv|lv)_[np]mos", self.model) is not None
+
+    @property
+    def gate(self):
+        return self.nets[1] if self.mos else None
+
+    @property
+    def ends(self):
+        """Channel terminals of a MOS, both ends of anything else."""
+        return {self.nets[0], self.nets[2]} if self.mos else set(self.nets[:2])
+
+
+class Subckt:
+    def __init__(self, name, ports):
+        self.name, self.ports, self.elements = name, ports, {}
+
+
+def logical_lines(path, seen=None):
+    """Lines of a deck and the files it includes, continuations joined, control blocks and comments dropped."""
+    seen = seen if seen is not None else set()
+    path = Path(path).resolve()
+    if path in seen:
+        return
+    seen.add(path)
+    joined, control = [], False
+    for raw in path.read_text().splitlines():
+        line = raw.split(" ;")[0].split("\t;")[0].rstrip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    for line in joined:
+        stripped = line.strip().lower()
+        if stripped.startswith(".control"):
+            control = True
+        elif stripped.startswith(".endc"):
+            control = False
+        elif control or not stripped or stripped[0] == "*":
             continue
-        if match := TOTAL.match(line):
-            total = float(match[1]) ** 2
-        elif match := INPUT.match(line):
-            referred = float(match[1])
-        elif match := DEVICE.match(line):
-            value = float(match["value"])
-            if not math.isfinite(value) or value < 0:
-                raise ValueError(f"device noise is not a finite positive number: {line}")
-            devices[match["path"]] = devices.get(match["path"], 0.0) + value ** 2
-    if total is None or referred is None or not devices:
-        raise ValueError("no onoise_spectrum, inoise_spectrum or device lines in the noise listing")
-    return devices, total, referred
+        elif stripped.startswith((".include", ".inc ")):
+            target = stripped.split(None, 1)[1].strip("'\"")
+            target = Path(target) if Path(target).is_absolute() else path.parent / target
+            if not target.exists():
+                raise ValueError(f"include not found: {target}")
+            yield from logical_lines(target, seen)
+        else:
+            yield stripped
 
 
-def group_of(path, depth):
-    """The instance path cut to DEPTH levels below the bench, with the device's letters before its number."""
-    parts = path.split(".")[: depth + 1]
-    parts[-1] = re.sub(r"\d+[a-z]?$", "", parts[-1])
-    return ".".join(parts)
+def read_netlist(deck):
+    """Every subcircuit of a deck and its includes, and the deck's own top-level elements."""
+    top = Subckt("", [])
+    subckts, scope = {}, top
+    for line in logical_lines(deck):
+        tokens = line.split()
+        if tokens[0] == ".subckt":
+            scope = subckts[tokens[1]] = Subckt(tokens[1], [t for t in tokens[2:] if "=" not in t])
+        elif tokens[0] == ".ends":
+            scope = top
+        elif tokens[0].startswith(".") or not tokens[0][0].isalpha():
+            continue
+        elif tokens[0][0] == "x":
+            plain = [t for t in tokens[1:] if "=" not in t and not t.startswith("{")]
+            if plain:
+                scope.elements[tokens[0]] = Element(tokens[0], plain[:-1], plain[-1])
+        elif len(tokens) >= 3:
+            scope.elements[tokens[0]] = Element(tokens[0], tokens[1:3], tokens[0][0])
+    return top, subckts
 
 
-def shares(devices, total, referred, depth=3):
-    groups = {}
-    for path, power in devices.items():
-        key = group_of(path, depth)
-        groups[key] = groups.get(key, 0.0) + power
-    rows = sorted(groups.items(), key=lambda item: -item[1])
-    # each group's input-referred density if it alone made noise
-    return [(key, power / total, referred * math.sqrt(power / total)) for key, power in rows]
+def read_listing(lines):
+    """Parameters echoed before the first frequency, then each frequency's totals and noise sources."""
+    parameters, points, point = {}, {}, None
+    for number, line in enumerate(lines, 1):
+        line = line.strip()
+        if not line:
+            continue
+        name, separator, text = line.rpartition(" = ")
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not separator or not math.isfinite(value) or value < 0:
+            raise ValueError(f"line {number}: not a finite, non-negative 'name = value': {line}")
+        if name == "frequency":
+            if value in points:
+                raise ValueError(f"line {number}: frequency {value:g} listed twice")
+            point = points[value] = {"sources": {}}
+        elif point is None:
+            parameters[name] = value
+        elif name in ("inoise_spectrum", "onoise_spectrum"):
+            point[name] = value
+        elif name.startswith("onoise_"):
+            point["sources"][name[len("onoise_"):]] = value
+        else:
+            raise ValueError(f"line {number}: unexpected line {line}")
+    for frequency, point in points.items():
+        if "inoise_spectrum" not in point or "onoise_spectrum" not in point or not point["sources"]:
+            raise ValueError(f"{frequency:g} Hz: no onoise_spectrum, inoise_spectrum or device lines")
+    if not points:
+        raise ValueError("no frequency in the noise listing")
+    return parameters, points
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("listing", help="'print all' of the noise1 plot at one frequency")
-    parser.add_argument("--depth", type=int, default=3)
-    parser.add_argument("--top", type=int, default=15)
-    args = parser.parse_args()
-    try:
-        with open(args.listing) as handle:
-            devices, total, referred = read(handle)
-    except (OSError, ValueError) as error:
-        sys.exit(f"noise_groups: {error}")
-    print(f"input-referred total {referred * 1e9:.2f} nV/rtHz")
-    for key, share, density in shares(devices, total, referred, args.depth)[: args.top]:
-        print(f"{key:50s} {100 * share:6.1f} %  {density * 1e9:7.2f} nV/rtHz")
+def device_totals(sources):
+    """Each device's total output density; its separate sources ('_flicker', ' thermal noise') are left out."""
+    by_path = {}
+    for key, value in sources.items():
+        # a source inside a subcircuit reads 'n.xdut.xm1.nsg13_hv_nmos', one at the top 'rrst'
+        match = re.fullmatch(r"(?:[a-z]\.(.+)\.)?([^.]+)", key)
+        if not match:
+            raise ValueError(f"noise source without a device path: {key}")
+        by_path.setdefault(match[1] or "", {})[match[2]] = value
+    totals = {}
+    for path, elements in by_path.items():
+        def part_of(element, head):
+            return element.startswith(head + "_") or element.startswith(head + " ")
+
+        heads = [e for e in elements if not any(part_of(e, other) for other in elements if other != e)]
+        for element in elements:
+            if element not in heads and not any(part_of(element, head) for head in heads):
+                raise ValueError(f"noise source {path}.{element} belongs to no device total")
+        for head in heads:
+            totals[f"{path}.{head}" if path else head] = elements[head]
+    return totals
 
 
-if __name__ == "__main__":
-    main()
+def resolve(device, top, subckts):
+    """The instance path, leaf subcircuit and netlist element of a device named as ngspice names it."""
+    parts = device.split(".")
+    scope, chain = top, []
+    for index, part in enumerate(parts):
+        element = scope.elements.get(part)
+        if element is None:
+            raise ValueError(f"device {device}: no element {part} in {scope.name or 'the deck'}")
+        if element.model in subckts and index < len(parts) - 1:
+            chain.append((part, subckts[element.model]))
+            scope = subckts[element.model]
+            continue
+        return chain, element
+    raise ValueError(f"device {device} ends in a subcircuit instance")
+
+
+def derived_nets(stage1):
+    """Nets of stage1 found from ports: the pair's gates and common source, the feedback capacitors' far side."""
+    gates, sources, far = set(), set(), set()
+    for element in stage1.elements.values():
+        if element.mos and element.model.endswith("pmos") and element.ends & FOLDED and element.gate not in stage1.ports:
+            gates.add(element.gate)
+            sources |= element.ends - FOLDED
+        if element.mos and element.gate in {"fa", "fan", "fb", "fbn"}:
+            far |= element.ends - {"outp", "outn"}
+    return gates, sources, far
+
+
+def stage1_group(element, nets):
+    """Rules in order, by ports and the derived nets only, since extraction renames devices and inner nets."""
+    gates, sources, far = nets
+    gate, ends = element.gate, element.ends
+    if gate in {"fa", "fan", "fb", "fbn"}:
+        return "feedback chopper"
+    if gate == "tie":
+        return "settle switches"
+    if gate in {"en", "enn"}:
+        return "feedback transconductors"
+    if gate in {"c2", "c2n"}:
+        return "injection chopper"
+    if gate in {"c", "cn"}:
+        return "demodulator" if ends & FOLDED else "output-side chopper"
+    if gate == "cmi":
+        return "output-side sources"
+    if element.mos and ends & FOLDED:
+        return "input pair" if element.model.endswith("pmos") else "folding sinks"
+    if element.mos and ends & STAGE1_OUT:
+        return "cascodes"
+    if not element.mos and ends & {"inp", "inn"} and ends & gates:
+        return "Cin"
+    if not element.mos and ends & gates and ends & far:
+        return "Cfb"
+    if ends & sources:
+        return "tail"
+    if ends & (gates | far):
+        return "pseudo-resistors"
+    return "stage1 bias and CMFB"
+
+
+def leaf_group(leaf, element, cache):
+    gate, ends = element.gate, element.ends
+    if leaf.name == "spin":
+        return "read switches" if gate in {"r1", "r2", "r3", "r4"} else "plate bias"
+    if leaf.name == "stage1":
+        if leaf.name not in cache:
+            cache[leaf.name] = derived_nets(leaf)
+        return stage1_group(element, cache[leaf.name])
+    if leaf.name == "stage2":
+        return "stage2"
+    if leaf.name == "rrl_sense":
+        return "sense choppers" if gate in {"c", "cn", "q", "qn"} else "sense transconductor"
+    if leaf.name == "rrl_int":
+        return "integrators"
+    if leaf.name == "rrl_gm":
+        return "feedback transconductors"
+    if leaf.name == "bias":
+        # the reference diode feeds every mirror, but only the plate current reaches the output differentially
+        if ends & {"ib_spin", "iref"}:
+            return "plate bias"
+        if ends & {"ib_gm_i", "ib_gm_q"}:
+            return "feedback transconductors"
+        if ends & {"ib_s1"}:
+            return "tail"
+        return "bias, other"
+    return None
+
+
+def classify(device, top, subckts, dut, plate, cache=None):
+    """A device's group: the plate, the bench, or by the leaf that holds it and the nets it touches."""
+    cache = cache if cache is not None else {}
+    chain, element = resolve(device, top, subckts)
+    first = chain[0][0] if chain else device.split(".")[0]
+    if first == plate:
+        return "plate"
+    if first not in dut:
+        return "bench"
+    for _, subckt in reversed(chain):
+        group = leaf_group(subckt, element, cache)
+        if group is not None:
+            return group
+    return "control drivers"
+
+
+def group_spectra(points, top, subckts, dut, plate):
+    """Input-referred density squared of each group at each frequency, and each group's devices."""
+    cache, members, spectra = {}, {}, {}
+    devices = None
+    for frequency, point in sorted(points.items()):
+        totals = device_totals(point["sources"])
+        if devices is None:
+            devices = set(totals)
+            for device in devices:
+                members.setdefault(classify(device, top, subckts, dut, plate, cache), []).append(device)
+        elif set(totals) != devices:
+            missing = sorted(devices ^ set(totals))[:3]
+            raise ValueError(f"{frequency:g} Hz: device lines differ from the other frequencies ({', '.join(missing)})")
+        power = sum(value ** 2 for value in totals.values())
+        if not math.isclose(power, point["onoise_spectrum"] ** 2, rel_tol=0.01):
+            raise ValueError(f"{frequency:g} Hz: device lines add up to {math.sqrt(power):.4g} V/rtHz, "
+                             f"onoise_spectrum is {point['onoise_spectrum']:.4g}")
+        gain = point["onoise_spectrum"] / point["inoise_spectrum"]
+        for group, names in members.items():
+            spectra.setdefault(group, {})[frequency] = sum(totals[name] ** 2 for name in names) / gain ** 2
+    missing = [group for group in REQUIRED if group not in members]
+    if missing:
+        raise ValueError(f"no device in group(s) {', '.join(missing)}")
+    return spectra, members
+
+
+def silent_resistors(points, top, subckts):
+    """Poly resistors that read no noise at all, which would flatter the estimate."""
+    point = points[min(points)]
+    silent = []
+    for device, value in device_totals(point["sources"]).items():
+        chain, element = resolve(device, top, subckts)
+        if element.model in ("rppd", "rhigh") and value == 0:
+            silent.append(device)
+    return silent

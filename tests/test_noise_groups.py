@@ -1,75 +1,134 @@
-"""scripts/noise_groups.py: grouping of an ngspice device noise listing."""
-import math
-import subprocess
+"""scripts/noise_groups.py: device noise listings gathered into groups by the nets each device touches."""
+import re
 import sys
 from pathlib import Path
 
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent / "scripts"))
+sys.path.insert(0, str(HERE / "cases"))
+import noise_case  # noqa: E402
 import noise_groups  # noqa: E402
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "noise_groups.py"
+DUT = {"xctrl", "xdut"}
 
 
-def listing(pair=3e-6, sink=4e-6, resistor=1e-7, gain=1000.0):
-    """A listing in the form ngspice prints: output densities in V/rtHz, the total and the input-referred."""
-    total = math.sqrt(2 * pair**2 + 2 * sink**2 + resistor**2)
-    return [
-        "frequency = 1.0000000000e+03",
-        f"inoise_spectrum = {total / gain:.10e}",
-        f"onoise_spectrum = {total:.10e}",
-        f"onoise_n.xdut.xstage1.xmp1a.nsg13_hv_pmos = {pair:.10e}",
-        f"onoise_n.xdut.xstage1.xmp1a.nsg13_hv_pmos_flicker = {pair * 0.9:.10e}",
-        f"onoise_n.xdut.xstage1.xmp2a.nsg13_hv_pmos = {pair:.10e}",
-        f"onoise_n.xdut.xstage1.xmns1.nsg13_hv_nmos = {sink:.10e}",
-        f"onoise_n.xdut.xstage1.xmns2.nsg13_hv_nmos = {sink:.10e}",
-        f"onoise_n.xdut.xbias.xrv.nr1 = {resistor:.10e}",
-        f"onoise_n.xdut.xbias.xrv.nr1_body thermal noise = {resistor:.10e}",
-    ]
+def key(source):
+    """A source total's name as device_totals gives it: without ngspice's device letter."""
+    return re.sub(r"^[a-z]\.", "", source)
 
 
-def test_known_shares():
-    devices, total, referred = noise_groups.read(listing())
-    rows = dict((key, (share, density)) for key, share, density in noise_groups.shares(devices, total, referred))
-    # two pair devices of 3 uV and two sinks of 4 uV: powers 18 and 32 of 50.01
-    assert rows["xdut.xstage1.xmp"][0] == pytest.approx(18 / 50.01, rel=1e-3)
-    assert rows["xdut.xstage1.xmns"][0] == pytest.approx(32 / 50.01, rel=1e-3)
-    # referred to the input: the group's own density, 4.24 and 5.66 nV/rtHz at a gain of 1000
-    assert rows["xdut.xstage1.xmp"][1] == pytest.approx(math.sqrt(18) * 1e-9, rel=1e-3)
-    assert rows["xdut.xstage1.xmns"][1] == pytest.approx(math.sqrt(32) * 1e-9, rel=1e-3)
-    # a device's separate sources are not counted again
-    assert sum(share for _, share, _ in noise_groups.shares(devices, total, referred)) == pytest.approx(1, rel=1e-3)
+def group_all(deck):
+    top, subckts = noise_groups.read_netlist(deck)
+    return {device: noise_groups.classify(key(device), top, subckts, DUT, "xplate") for device in noise_case.DEVICES}
 
 
-@pytest.mark.parametrize("pair, sink", [(3e-6, 4e-6), (4e-6, 3e-6)])
-def test_largest_group_first_in_both_orders(pair, sink):
-    devices, total, referred = noise_groups.read(listing(pair=pair, sink=sink))
-    first = noise_groups.shares(devices, total, referred)[0][0]
-    assert first == ("xdut.xstage1.xmns" if sink > pair else "xdut.xstage1.xmp")
+def test_every_device_in_its_group():
+    groups = group_all(noise_case.DECK)
+    wrong = {device: (group, noise_case.DEVICES[device]) for device, group in groups.items() if group != noise_case.DEVICES[device]}
+    assert not wrong
+
+
+def test_extracted_names_give_the_same_groups(tmp_path):
+    # an extracted stage1: devices renumbered, drain and source swapped, inner nets named by position
+    cells = (HERE / "cases" / "noise_cells.spice").read_text()
+    head, body = cells.split(".subckt stage1", 1)
+    body, tail = body.split(".ends", 1)
+    names = {}
+    inner = ["g1", "g2", "k1", "r1", "ts", "vbn", "hn", "u1", "wn", "vcn", "vcp", "cx", "ca"]
+    lines = []
+    for number, line in enumerate(body.splitlines()):
+        if line.startswith("X"):
+            name = line.split()[0].lower()
+            names[name] = f"x{number + 40}"
+            tokens = line.split()
+            if "mos" in line:
+                tokens[1], tokens[3] = tokens[3], tokens[1]
+            line = f"X{number + 40} " + " ".join(tokens[1:]) + " "
+            for index, net in enumerate(inner):
+                line = re.sub(rf"(?<=\s){net}(?=\s)", f"a_{index}_{7 * index}#", line)
+        lines.append(line)
+    (tmp_path / "noise_cells.spice").write_text(head + ".subckt stage1" + "\n".join(lines) + ".ends" + tail)
+    (tmp_path / "noise_deck.sp").write_text(noise_case.DECK.read_text())
+
+    top, subckts = noise_groups.read_netlist(tmp_path / "noise_deck.sp")
+    for device, group in noise_case.DEVICES.items():
+        parts = device.split(".")
+        if len(parts) > 3 and parts[2] == "xstage1":
+            parts[3] = names[parts[3]]
+        assert noise_groups.classify(key(".".join(parts)), top, subckts, DUT, "xplate") == group, device
+
+
+def test_device_totals_skip_separate_sources():
+    sources = {
+        "n.xdut.xstage1.xmp1a.nsg13_hv_pmos": 3.0,
+        "n.xdut.xstage1.xmp1a.nsg13_hv_pmos_flicker": 2.0,
+        "n.xdut.xspin.xrb.nr1": 1.0,
+        "n.xdut.xspin.xrb.nr1_body thermal noise": 0.5,
+        "r.xplate.rab": 4.0,
+        "r.xplate.rab_thermal": 4.0,
+        "r.xplate.rbc": 5.0,
+        "rrst": 6.0,
+        "rrst_1overf": 0.0,
+    }
+    assert noise_groups.device_totals(sources) == {
+        "xdut.xstage1.xmp1a.nsg13_hv_pmos": 3.0,
+        "xdut.xspin.xrb.nr1": 1.0,
+        "xplate.rab": 4.0,
+        "xplate.rbc": 5.0,
+        "rrst": 6.0,
+    }
+
+
+def test_group_spectra_known_answer():
+    # pair 4e-18 and sinks 9e-18 V^2/Hz at the input: each group's own share, whatever the gain
+    parameters, points = noise_groups.read_listing(noise_case.listing(
+        {**{group: noise_case.white(1e-20) for group in noise_groups.REQUIRED},
+         "input pair": noise_case.white(4e-18), "folding sinks": noise_case.white(9e-18)}))
+    top, subckts = noise_groups.read_netlist(noise_case.DECK)
+    spectra, members = noise_groups.group_spectra(points, top, subckts, DUT, "xplate")
+    assert spectra["input pair"][1e3] == pytest.approx(4e-18, rel=1e-6)
+    assert spectra["folding sinks"][29e3] == pytest.approx(9e-18, rel=1e-6)
+    assert sorted(members["input pair"]) == ["xdut.xstage1.xmp1a.nsg13_hv_pmos", "xdut.xstage1.xmp2a.nsg13_hv_pmos"]
+
+
+@pytest.mark.parametrize("text", ["nan", "-1e-9", "x"])
+def test_garbled_value_fails(text):
+    lines = noise_case.listing({"input pair": noise_case.white(1e-18)})
+    index = next(i for i, line in enumerate(lines) if line.startswith("onoise_n.xdut.xstage1.xmp1a"))
+    lines[index] = lines[index].rsplit("=", 1)[0] + "= " + text
+    with pytest.raises(ValueError):
+        noise_groups.read_listing(lines)
 
 
 def test_missing_totals_fail():
-    lines = [line for line in listing() if not line.startswith("inoise")]
+    lines = [line for line in noise_case.listing({"input pair": noise_case.white(1e-18)}) if not line.startswith("inoise")]
     with pytest.raises(ValueError):
-        noise_groups.read(lines)
+        noise_groups.read_listing(lines)
 
 
-def test_garbled_value_fails():
-    lines = listing()
-    lines[3] = "onoise_n.xdut.xstage1.xmp1a.nsg13_hv_pmos = nan"
+def test_lines_that_do_not_add_up_fail():
+    spectra = {group: noise_case.white(1e-18) for group in noise_groups.REQUIRED}
+    lines = noise_case.listing(spectra)
+    index = next(i for i, line in enumerate(lines) if line.startswith("onoise_spectrum"))
+    total = float(lines[index].split("=")[1])
+    lines[index] = f"onoise_spectrum = {2 * total:.10e}"
+    parameters, points = noise_groups.read_listing(lines)
+    top, subckts = noise_groups.read_netlist(noise_case.DECK)
+    with pytest.raises(ValueError, match="add up"):
+        noise_groups.group_spectra(points, top, subckts, DUT, "xplate")
+
+
+def test_unknown_device_fails():
+    top, subckts = noise_groups.read_netlist(noise_case.DECK)
     with pytest.raises(ValueError):
-        noise_groups.read(lines)
+        noise_groups.classify("xdut.xstage1.xm99.nsg13_hv_pmos", top, subckts, DUT, "xplate")
 
 
-def test_missing_file_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.txt")], capture_output=True, text=True)
-    assert done.returncode != 0
-
-
-def test_cli_prints_total(tmp_path):
-    path = tmp_path / "noise.txt"
-    path.write_text("\n".join(listing()) + "\n")
-    done = subprocess.run([sys.executable, str(SCRIPT), str(path)], capture_output=True, text=True)
-    assert done.returncode == 0
-    assert "input-referred total 7.07 nV/rtHz" in done.stdout
+def test_silent_poly_resistor_found():
+    spectra = {group: noise_case.white(1e-18) for group in noise_groups.DOMAINS}
+    lines = [re.sub(r"(onoise_n\.xdut\.xspin\.xrb\.nr1) = .*", r"\1 = 0", line) for line in noise_case.listing(spectra)]
+    parameters, points = noise_groups.read_listing(lines)
+    top, subckts = noise_groups.read_netlist(noise_case.DECK)
+    assert noise_groups.silent_resistors(points, top, subckts) == ["xdut.xspin.xrb.nr1"]
