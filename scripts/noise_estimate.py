@@ -56,7 +56,8 @@ def estimate(spectra, parameters, domains=DOMAINS):
             raise ValueError(f"group {group} has no domain")
         held = at(spectrum, signal)
         chopped = fold(spectrum, signal, spin, last) if domains[group] == SPUN else held
-        rows[group] = (domains[group], held, chopped)
+        floor = at(spectrum, last * spin + signal)
+        rows[group] = (domains[group], held, chopped, floor)
 
     sample = blanking(parameters["temperature"], parameters["sample_capacitance"], parameters["phase_time"],
                       parameters["blanked_fraction"])
@@ -82,12 +83,14 @@ def report(result, parameters, members):
     print(f"estimate from one held .noise sweep, input-referred at {signal:g} Hz, densities in nV/rtHz")
     print(f"spun groups folded from k x {parameters['spin_frequency']:g} Hz +- {signal:g} Hz, k odd up to "
           f"{parameters['last_harmonic']:.0f}, weight 4/(pi k)^2 a side, the rest taken as white at the last harmonic")
-    print(f"{'group':26s} {'domain':6s} {'devices':>7s} {'held':>8s} {'chopped':>8s} {'share':>7s}")
+    top = parameters["last_harmonic"] * parameters["spin_frequency"] + signal
+    print(f"{'group':26s} {'domain':6s} {'devices':>7s} {'held':>8s} {'chopped':>8s} {'share':>7s} "
+          f"{'held at ' + format(top / 1e3, 'g') + ' kHz':>16s}")
     total = result["chopped"]
-    for group, (domain, held, chopped) in sorted(result["rows"].items(), key=lambda item: -item[1][2]):
+    for group, (domain, held, chopped, floor) in sorted(result["rows"].items(), key=lambda item: -item[1][2]):
         share = f"{100 * chopped / total:6.1f}%" if domain != PLATE else "  excl."
         print(f"{group:26s} {domain:6s} {len(members[group]):7d} {math.sqrt(held) * nv:8.2f} "
-              f"{math.sqrt(chopped) * nv:8.2f} {share}")
+              f"{math.sqrt(chopped) * nv:8.2f} {share} {math.sqrt(floor) * nv:16.2f}")
     print(f"blanking sample: kT/C on {parameters['sample_capacitance'] * 1e12:g} pF held for "
           f"{parameters['blanked_fraction']:.4f} of {parameters['phase_time'] * 1e6:g} us, "
           f"{math.sqrt(result['sample']) * nv:.2f} in all")

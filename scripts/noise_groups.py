@@ -132,7 +132,8 @@ def read_listing(lines):
             value = float(text)
         except ValueError:
             value = math.nan
-        if not separator or not math.isfinite(value) or value < 0:
+        # a parameter such as the temperature may be negative, a noise density never
+        if not separator or not math.isfinite(value) or (value < 0 and point is not None):
             raise ValueError(f"line {number}: not a finite, non-negative 'name = value': {line}")
         if name == "frequency":
             if value in points:

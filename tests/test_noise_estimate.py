@@ -60,6 +60,15 @@ def test_blanking_by_hand():
     assert math.sqrt(noise_estimate.blanking(25, 20e-12, 25e-6, 5 / 16)) == pytest.approx(31.70e-9, rel=0.002)
 
 
+def test_cold_blanking_sample(tmp_path):
+    spectra = {**QUIET, "read switches": noise_case.white(2e-18), "plate": noise_case.white(2e-18)}
+    done = run(tmp_path, noise_case.listing(spectra, {**noise_case.PARAMETERS, "temperature": -40}))
+    assert done.returncode == 0, done.stderr
+    # half of 2 kT/C T D^2 at 233 K, 16.82 nV/rtHz in all
+    expected = math.sqrt(23 * 1e-20 + 2e-18 + 0.5 * (16.82e-9) ** 2) * 1e9
+    assert figure(done) == pytest.approx(expected, abs=0.01)
+
+
 def test_white_estimate_known_answer(tmp_path):
     spectra = {**QUIET, "input pair": noise_case.white(4e-17), "folding sinks": noise_case.white(1e-17),
                "read switches": noise_case.white(2e-18), "plate": noise_case.white(5.4e-17)}
