@@ -40,28 +40,19 @@ cloadp outp 0 10p
 cloadn outn 0 10p
 
 .control
-* parameters first, then every device's density at the signal frequency and at each odd harmonic's sidebands
-echo "temperature = $temp" > noise_listing.txt
-echo "blanked_fraction = $&blanked_fraction" >> noise_listing.txt
-echo "phase_time = $&phase_time" >> noise_listing.txt
-echo "spin_frequency = $&spin_frequency" >> noise_listing.txt
-echo "signal_frequency = $&signal_frequency" >> noise_listing.txt
-echo "last_harmonic = $&last_harmonic" >> noise_listing.txt
-echo "sample_capacitance = $&sample_capacitance" >> noise_listing.txt
-noise v(outp,outn) vhb lin 1 $&signal_frequency $&signal_frequency 1
-print all >> noise_listing.txt
-destroy all
-let k = 1
-while k <= last_harmonic
-  let below = k*spin_frequency - signal_frequency
-  let above = k*spin_frequency + signal_frequency
-  noise v(outp,outn) vhb lin 1 $&below $&below 1
-  print all >> noise_listing.txt
-  destroy all
-  noise v(outp,outn) vhb lin 1 $&above $&above 1
-  print all >> noise_listing.txt
-  destroy all
-  let k = k + 2
-end
+* the parameters, then one sweep over every odd multiple of the signal frequency up to the last sideband
+echo "temperature = $temp" > noise_parameters.txt
+echo "blanked_fraction = $&blanked_fraction" >> noise_parameters.txt
+echo "phase_time = $&phase_time" >> noise_parameters.txt
+echo "spin_frequency = $&spin_frequency" >> noise_parameters.txt
+echo "signal_frequency = $&signal_frequency" >> noise_parameters.txt
+echo "last_harmonic = $&last_harmonic" >> noise_parameters.txt
+echo "sample_capacitance = $&sample_capacitance" >> noise_parameters.txt
+let top = last_harmonic*spin_frequency + signal_frequency
+let points = (top - signal_frequency)/(2*signal_frequency) + 1
+noise v(outp,outn) vhb lin $&points $&signal_frequency $&top 1
+setplot noise1
+set filetype=ascii
+write noise_sweep.raw
 .endc
 .end

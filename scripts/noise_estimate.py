@@ -105,17 +105,20 @@ def report(result, parameters, members):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("listing", help="the noise bench's listing: its parameters, then 'print all' at each frequency")
+    parser.add_argument("parameters", help="the noise bench's spinning, blanking and temperature, 'name = value'")
+    parser.add_argument("sweep", help="ASCII rawfile of the held sweep with every device's noise")
     parser.add_argument("deck", help="the deck as run, with its includes")
     parser.add_argument("--dut", nargs="+", required=True, help="the deck's instances of the channel")
     parser.add_argument("--plate", required=True, help="the deck's plate instance")
     args = parser.parse_args()
     try:
-        with open(args.listing) as handle:
-            parameters, points = noise_groups.read_listing(handle)
+        with open(args.parameters) as handle:
+            parameters = noise_groups.read_parameters(handle)
+        with open(args.sweep) as handle:
+            points = noise_groups.read_raw(handle.read())
         missing = [name for name in PARAMETERS if name not in parameters]
         if missing:
-            raise ValueError(f"listing lacks {', '.join(missing)}")
+            raise ValueError(f"parameters lack {', '.join(missing)}")
         top, subckts = noise_groups.read_netlist(args.deck)
         silent = noise_groups.silent_resistors(points, top, subckts)
         if silent:

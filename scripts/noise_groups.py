@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Gather the device noise of an ngspice .noise listing into the channel's device groups."""
+"""Gather the device noise of an ngspice .noise sweep into the channel's device groups."""
 import math
 import re
 from pathlib import Path
@@ -7,7 +7,9 @@ from pathlib import Path
 SPUN, AFTER, PLATE = "spun", "after", "plate"
 
 # Groups ahead of the demodulators are spun: in the running channel their noise reaches the signal
-# band only from the spinning harmonics. Groups after them reach it as they are.
+# band only from the spinning harmonics. Groups after them reach it as they are. The integrators feed
+# only the injected currents, so they are spun; the sense transconductor is chopped once at its own
+# output and again by the demodulator, so it arrives as it is.
 DOMAINS = {
     "read switches": SPUN,
     "plate bias": SPUN,
@@ -40,6 +42,7 @@ DOMAINS = {
 REQUIRED = ("read switches", "plate bias", "Cin", "pseudo-resistors", "input pair", "tail", "folding sinks",
             "output-side sources", "cascodes", "stage2", "feedback transconductors", "integrators", "plate")
 
+NOISY = re.compile(r"sg13_(hv|lv)_[np]mos|rppd|rhigh|rsil|cap_cmim")
 FOLDED = {"ifip", "ifin"}
 STAGE1_OUT = {"o1p", "o1n"}
 
@@ -120,39 +123,62 @@ def read_netlist(deck):
     return top, subckts
 
 
-def read_listing(lines):
-    """Parameters echoed before the first frequency, then each frequency's totals and noise sources."""
-    parameters, points, point = {}, {}, None
+def read_parameters(lines):
+    """The bench's 'name = value' lines: spinning, blanking and the run's temperature."""
+    parameters = {}
     for number, line in enumerate(lines, 1):
-        line = line.strip()
-        if not line:
-            continue
-        name, separator, text = line.rpartition(" = ")
+        name, separator, text = line.strip().rpartition(" = ")
         try:
             value = float(text)
         except ValueError:
             value = math.nan
-        # a parameter such as the temperature may be negative, a noise density never
-        if not separator or not math.isfinite(value) or (value < 0 and point is not None):
-            raise ValueError(f"line {number}: not a finite, non-negative 'name = value': {line}")
-        if name == "frequency":
-            if value in points:
-                raise ValueError(f"line {number}: frequency {value:g} listed twice")
-            point = points[value] = {"sources": {}}
-        elif point is None:
-            parameters[name] = value
-        elif name in ("inoise_spectrum", "onoise_spectrum"):
-            point[name] = value
-        elif name.startswith("onoise_"):
-            point["sources"][name[len("onoise_"):]] = value
-        else:
-            raise ValueError(f"line {number}: unexpected line {line}")
-    for frequency, point in points.items():
-        if "inoise_spectrum" not in point or "onoise_spectrum" not in point or not point["sources"]:
-            raise ValueError(f"{frequency:g} Hz: no onoise_spectrum, inoise_spectrum or device lines")
+        if not separator or not math.isfinite(value):
+            raise ValueError(f"parameter line {number} is not 'name = value': {line.strip()}")
+        parameters[name] = value
+    return parameters
+
+
+def read_raw(text):
+    """Each frequency's totals and noise sources from an ASCII rawfile of the noise1 plot."""
+    head, separator, body = text.partition("\nValues:\n")
+    fields = dict(line.split(":", 1) for line in head.splitlines() if ":" in line and not line.startswith("\t"))
+    try:
+        count = int(fields["No. Variables"])
+        number = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise ValueError("not an ASCII rawfile with its variable and point counts") from None
+    names = [line.split("\t")[2] for line in head.splitlines() if line.startswith("\t")]
+    if not separator or len(names) != count or names[0] != "frequency":
+        raise ValueError("rawfile variables do not match their count, or the first is not frequency")
+    for total in ("inoise_spectrum", "onoise_spectrum"):
+        if total not in names:
+            raise ValueError(f"rawfile has no {total}")
+
+    tokens = body.split()
+    if len(tokens) != number * (count + 1):
+        raise ValueError(f"rawfile holds {len(tokens)} numbers, {number} points of {count} need {number * (count + 1)}")
+    points = {}
+    for index in range(number):
+        row = tokens[index * (count + 1) + 1:(index + 1) * (count + 1)]
+        try:
+            values = [float(value) for value in row]
+        except ValueError:
+            raise ValueError(f"rawfile point {index} holds a value that is not a number") from None
+        bad = [name for name, value in zip(names, values) if not math.isfinite(value) or value < 0]
+        if bad:
+            raise ValueError(f"rawfile point {index}: {bad[0]} is not a finite, non-negative density")
+        point = {"sources": {}}
+        for name, value in zip(names[1:], values[1:]):
+            if name in ("inoise_spectrum", "onoise_spectrum"):
+                point[name] = value
+            elif name.startswith("onoise_"):
+                point["sources"][name[len("onoise_"):]] = value
+        if not point["sources"]:
+            raise ValueError("rawfile has no device sources")
+        points[values[0]] = point
     if not points:
-        raise ValueError("no frequency in the noise listing")
-    return parameters, points
+        raise ValueError("rawfile holds no frequency")
+    return points
 
 
 def device_totals(sources):
@@ -194,6 +220,26 @@ def resolve(device, top, subckts):
     raise ValueError(f"device {device} ends in a subcircuit instance")
 
 
+def expected_devices(top, subckts, roots):
+    """Instance paths of every kit device with a noise model under the given instances of the deck."""
+    found = set()
+
+    def walk(scope, prefix):
+        for name, element in scope.elements.items():
+            path = f"{prefix}.{name}"
+            if element.model in subckts:
+                walk(subckts[element.model], path)
+            elif NOISY.fullmatch(element.model):
+                found.add(path)
+
+    for root in roots:
+        element = top.elements.get(root)
+        if element is None or element.model not in subckts:
+            raise ValueError(f"no subcircuit instance {root} in the deck")
+        walk(subckts[element.model], root)
+    return found
+
+
 def derived_nets(stage1):
     """Nets of stage1 found from ports: the pair's gates and common source, the feedback capacitors' far side."""
     gates, sources, far = set(), set(), set()
@@ -206,8 +252,12 @@ def derived_nets(stage1):
     return gates, sources, far
 
 
+# A device is grouped by the leaf that holds it and by the ports its terminals touch, never by its
+# own name or an inner net's, since extraction renames both. Inside stage1 three more nets are found
+# from ports: the pair's gates and common source (a PMOS on a folded node) and the feedback
+# capacitors' far side (behind the fa/fb chopper). A device that no rule puts ahead of the
+# demodulators counts as it is, which errs high.
 def stage1_group(element, nets):
-    """Rules in order, by ports and the derived nets only, since extraction renames devices and inner nets."""
     gates, sources, far = nets
     gate, ends = element.gate, element.ends
     if gate in {"fa", "fan", "fb", "fbn"}:
@@ -283,20 +333,20 @@ def classify(device, top, subckts, dut, plate, cache=None):
 
 def group_spectra(points, top, subckts, dut, plate):
     """Input-referred density squared of each group at each frequency, and each group's devices."""
-    cache, members, spectra = {}, {}, {}
-    devices = None
+    cache, members, spectra, listed = {}, {}, {}, set()
+    for device in device_totals(points[min(points)]["sources"]):
+        members.setdefault(classify(device, top, subckts, dut, plate, cache), []).append(device)
+        chain, element = resolve(device, top, subckts)
+        listed.add(".".join([name for name, _ in chain] + [element.name]))
+    missing = sorted(expected_devices(top, subckts, dut) - listed)
+    if missing:
+        raise ValueError(f"no noise source for {len(missing)} device(s): {', '.join(missing[:3])}")
+
     for frequency, point in sorted(points.items()):
         totals = device_totals(point["sources"])
-        if devices is None:
-            devices = set(totals)
-            for device in devices:
-                members.setdefault(classify(device, top, subckts, dut, plate, cache), []).append(device)
-        elif set(totals) != devices:
-            missing = sorted(devices ^ set(totals))[:3]
-            raise ValueError(f"{frequency:g} Hz: device lines differ from the other frequencies ({', '.join(missing)})")
         power = sum(value ** 2 for value in totals.values())
         if not math.isclose(power, point["onoise_spectrum"] ** 2, rel_tol=0.01):
-            raise ValueError(f"{frequency:g} Hz: device lines add up to {math.sqrt(power):.4g} V/rtHz, "
+            raise ValueError(f"{frequency:g} Hz: device totals add up to {math.sqrt(power):.4g} V/rtHz, "
                              f"onoise_spectrum is {point['onoise_spectrum']:.4g}")
         gain = point["onoise_spectrum"] / point["inoise_spectrum"]
         for group, names in members.items():

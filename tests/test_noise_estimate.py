@@ -21,11 +21,11 @@ def spectrum(shape, last=3):
     return {frequency: shape(frequency) for frequency in noise_case.frequencies({**noise_case.PARAMETERS, "last_harmonic": last})}
 
 
-def run(tmp_path, lines):
-    listing = tmp_path / "noise_listing.txt"
-    listing.write_text("\n".join(lines) + "\n")
-    return subprocess.run([sys.executable, str(SCRIPT), str(listing), str(noise_case.DECK), "--dut", "xctrl", "xdut",
-                           "--plate", "xplate"], capture_output=True, text=True)
+def run(tmp_path, spectra, parameters=noise_case.PARAMETERS, skip=(), lines=None):
+    (tmp_path / "parameters.txt").write_text("\n".join(lines or noise_case.parameter_lines(parameters)) + "\n")
+    (tmp_path / "sweep.raw").write_text(noise_case.rawfile(spectra, parameters, skip))
+    return subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "parameters.txt"), str(tmp_path / "sweep.raw"),
+                           str(noise_case.DECK), "--dut", "xctrl", "xdut", "--plate", "xplate"], capture_output=True, text=True)
 
 
 def figure(done):
@@ -62,7 +62,7 @@ def test_blanking_by_hand():
 
 def test_cold_blanking_sample(tmp_path):
     spectra = {**QUIET, "read switches": noise_case.white(2e-18), "plate": noise_case.white(2e-18)}
-    done = run(tmp_path, noise_case.listing(spectra, {**noise_case.PARAMETERS, "temperature": -40}))
+    done = run(tmp_path, spectra, {**noise_case.PARAMETERS, "temperature": -40})
     assert done.returncode == 0, done.stderr
     # half of 2 kT/C T D^2 at 233 K, 16.82 nV/rtHz in all
     expected = math.sqrt(23 * 1e-20 + 2e-18 + 0.5 * (16.82e-9) ** 2) * 1e9
@@ -72,7 +72,7 @@ def test_cold_blanking_sample(tmp_path):
 def test_white_estimate_known_answer(tmp_path):
     spectra = {**QUIET, "input pair": noise_case.white(4e-17), "folding sinks": noise_case.white(1e-17),
                "read switches": noise_case.white(2e-18), "plate": noise_case.white(5.4e-17)}
-    done = run(tmp_path, noise_case.listing(spectra))
+    done = run(tmp_path, spectra)
     assert done.returncode == 0, done.stderr
     share = 2e-18 / (2e-18 + 5.4e-17)
     channel = 4e-17 + 1e-17 + 2e-18 + 1e-20 * (len(QUIET) - 4)
@@ -96,29 +96,29 @@ def test_domain_moves_the_figure():
     assert after["chopped"] - back["chopped"] == pytest.approx((1 - 0.0882) * 1e-16, rel=0.002)
 
 
-@pytest.mark.parametrize("skip", [{29e3}, {1e3}, {(9e3, "n.xdut.xstage1.xmp1a.nsg13_hv_pmos")},
-                                  {(f, d) for f in noise_case.frequencies() for d in noise_case.members("integrators")}])
+@pytest.mark.parametrize("skip", [{29e3}, {1e3}, {"n.xdut.xstage1.xmp1a.nsg13_hv_pmos"}, set(noise_case.members("integrators"))])
 def test_missing_frequency_device_or_group_fails(tmp_path, skip):
-    done = run(tmp_path, noise_case.listing({**QUIET, "input pair": noise_case.white(1e-17)}, skip=skip))
+    done = run(tmp_path, {**QUIET, "input pair": noise_case.white(1e-17)}, skip=skip)
     assert done.returncode != 0
     assert "vn_nv" not in done.stdout
 
 
 def test_missing_parameter_fails(tmp_path):
-    lines = [line for line in noise_case.listing(QUIET) if not line.startswith("blanked_fraction")]
-    done = run(tmp_path, lines)
+    lines = [line for line in noise_case.parameter_lines() if not line.startswith("blanked_fraction")]
+    done = run(tmp_path, QUIET, lines=lines)
     assert done.returncode != 0
     assert "vn_nv" not in done.stdout
 
 
 def test_missing_file_fails(tmp_path):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.txt"), str(noise_case.DECK), "--dut", "xdut",
-                           "--plate", "xplate"], capture_output=True, text=True)
+    (tmp_path / "parameters.txt").write_text("\n".join(noise_case.parameter_lines()) + "\n")
+    done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "parameters.txt"), str(tmp_path / "none.raw"),
+                           str(noise_case.DECK), "--dut", "xdut", "--plate", "xplate"], capture_output=True, text=True)
     assert done.returncode != 0
     assert "vn_nv" not in done.stdout
 
 
 def test_log_lines_print_no_other_figure(tmp_path):
-    done = run(tmp_path, noise_case.listing({**QUIET, "input pair": noise_case.flicker(1e-16)}))
+    done = run(tmp_path, {**QUIET, "input pair": noise_case.flicker(1e-16)})
     assert done.returncode == 0, done.stderr
     assert [line for line in done.stdout.splitlines() if " = " in line] == [f"vn_nv = {figure(done):.2f}"]

@@ -1,4 +1,4 @@
-"""scripts/noise_groups.py: device noise listings gathered into groups by the nets each device touches."""
+"""scripts/noise_groups.py: device noise gathered into groups by the nets each device touches."""
 import re
 import sys
 from pathlib import Path
@@ -81,42 +81,61 @@ def test_device_totals_skip_separate_sources():
     }
 
 
+def read(spectra, **options):
+    return noise_groups.read_raw(noise_case.rawfile(spectra, **options))
+
+
 def test_group_spectra_known_answer():
     # pair 4e-18 and sinks 9e-18 V^2/Hz at the input: each group's own share, whatever the gain
-    parameters, points = noise_groups.read_listing(noise_case.listing(
-        {**{group: noise_case.white(1e-20) for group in noise_groups.REQUIRED},
-         "input pair": noise_case.white(4e-18), "folding sinks": noise_case.white(9e-18)}))
+    points = read({**{group: noise_case.white(1e-20) for group in noise_groups.REQUIRED},
+                   "input pair": noise_case.white(4e-18), "folding sinks": noise_case.flicker(9e-18)})
     top, subckts = noise_groups.read_netlist(noise_case.DECK)
     spectra, members = noise_groups.group_spectra(points, top, subckts, DUT, "xplate")
     assert spectra["input pair"][1e3] == pytest.approx(4e-18, rel=1e-6)
-    assert spectra["folding sinks"][29e3] == pytest.approx(9e-18, rel=1e-6)
+    assert spectra["folding sinks"][29e3] == pytest.approx(9e-18 / 29, rel=1e-6)
     assert sorted(members["input pair"]) == ["xdut.xstage1.xmp1a.nsg13_hv_pmos", "xdut.xstage1.xmp2a.nsg13_hv_pmos"]
 
 
-@pytest.mark.parametrize("text", ["nan", "-1e-9", "x"])
+@pytest.mark.parametrize("text", ["nan", "-1.0e-09", "x"])
 def test_garbled_value_fails(text):
-    lines = noise_case.listing({"input pair": noise_case.white(1e-18)})
-    index = next(i for i, line in enumerate(lines) if line.startswith("onoise_n.xdut.xstage1.xmp1a"))
-    lines[index] = lines[index].rsplit("=", 1)[0] + "= " + text
+    lines = noise_case.rawfile({"input pair": noise_case.white(1e-18)}).splitlines()
+    lines[-5] = "\t" + text
     with pytest.raises(ValueError):
-        noise_groups.read_listing(lines)
+        noise_groups.read_raw("\n".join(lines) + "\n")
 
 
-def test_missing_totals_fail():
-    lines = [line for line in noise_case.listing({"input pair": noise_case.white(1e-18)}) if not line.startswith("inoise")]
+def test_truncated_rawfile_fails():
+    text = noise_case.rawfile({"input pair": noise_case.white(1e-18)})
     with pytest.raises(ValueError):
-        noise_groups.read_listing(lines)
+        noise_groups.read_raw(text[: text.rindex("\n\t")])
+
+
+def test_missing_total_fails():
+    text = noise_case.rawfile({"input pair": noise_case.white(1e-18)}).replace("\tinoise_spectrum\t", "\tinoise_other\t")
+    with pytest.raises(ValueError):
+        noise_groups.read_raw(text)
+
+
+def test_parameters_read_and_garbled_fail():
+    assert noise_groups.read_parameters(["temperature = -40", "last_harmonic = 15"]) == {"temperature": -40, "last_harmonic": 15}
+    for line in ["temperature = nan", "temperature -40", "temperature = warm"]:
+        with pytest.raises(ValueError):
+            noise_groups.read_parameters([line])
 
 
 def test_lines_that_do_not_add_up_fail():
-    spectra = {group: noise_case.white(1e-18) for group in noise_groups.REQUIRED}
-    lines = noise_case.listing(spectra)
-    index = next(i for i, line in enumerate(lines) if line.startswith("onoise_spectrum"))
-    total = float(lines[index].split("=")[1])
-    lines[index] = f"onoise_spectrum = {2 * total:.10e}"
-    parameters, points = noise_groups.read_listing(lines)
+    points = read({group: noise_case.white(1e-18) for group in noise_groups.REQUIRED})
+    points[9e3]["onoise_spectrum"] *= 2
     top, subckts = noise_groups.read_netlist(noise_case.DECK)
     with pytest.raises(ValueError, match="add up"):
+        noise_groups.group_spectra(points, top, subckts, DUT, "xplate")
+
+
+def test_missing_device_fails():
+    points = read({group: noise_case.white(1e-18) for group in noise_groups.REQUIRED},
+                  skip={"n.xdut.xstage1.xmp1a.nsg13_hv_pmos"})
+    top, subckts = noise_groups.read_netlist(noise_case.DECK)
+    with pytest.raises(ValueError, match="xdut.xstage1.xmp1a"):
         noise_groups.group_spectra(points, top, subckts, DUT, "xplate")
 
 
@@ -127,8 +146,7 @@ def test_unknown_device_fails():
 
 
 def test_silent_poly_resistor_found():
-    spectra = {group: noise_case.white(1e-18) for group in noise_groups.DOMAINS}
-    lines = [re.sub(r"(onoise_n\.xdut\.xspin\.xrb\.nr1) = .*", r"\1 = 0", line) for line in noise_case.listing(spectra)]
-    parameters, points = noise_groups.read_listing(lines)
+    points = read({group: noise_case.white(1e-18) for group in noise_groups.DOMAINS})
+    points[1e3]["sources"]["n.xdut.xspin.xrb.nr1"] = 0.0
     top, subckts = noise_groups.read_netlist(noise_case.DECK)
     assert noise_groups.silent_resistors(points, top, subckts) == ["xdut.xspin.xrb.nr1"]

@@ -1,4 +1,4 @@
-"""Noise listings in ngspice's 'print all' form for the devices of noise_deck.sp, with known group spectra."""
+"""Noise sweeps in ngspice's ASCII rawfile form for the devices of noise_deck.sp, with known group spectra."""
 import math
 from pathlib import Path
 
@@ -68,28 +68,40 @@ def members(group):
     return [device for device, owner in DEVICES.items() if owner == group]
 
 
-def listing(spectra, parameters=PARAMETERS, skip=()):
-    """Lines of a listing whose groups have the given input-referred spectra (V^2/Hz, a function of frequency).
+def parameter_lines(parameters=PARAMETERS):
+    return [f"{name} = {value:.10e}" for name, value in parameters.items()]
 
-    A group's power is shared equally by its devices; groups not given make no noise. Each device gets one
-    extra source line, which must not be counted again.
+
+def rawfile(spectra, parameters=PARAMETERS, skip=()):
+    """An ASCII rawfile whose groups have the given input-referred spectra (V^2/Hz, a function of frequency).
+
+    A group's power is shared equally by its devices; groups not given make no noise. Each device has one
+    extra source, which must not be counted again. Frequencies and devices in SKIP are left out.
     """
-    lines = [f"{name} = {value:.10e}" for name, value in parameters.items()]
+    devices = [device for device in DEVICES if device not in skip]
+    names = ["frequency", "inoise_spectrum"]
+    for device in devices:
+        names += [f"onoise_{device}", f"onoise_{device}_thermal"]
+    names.append("onoise_spectrum")
+    rows = []
     for frequency in frequencies(parameters):
         if frequency in skip:
             continue
-        values = {}
-        for device, group in DEVICES.items():
+        values = []
+        for device in devices:
+            group = DEVICES[device]
             power = spectra[group](frequency) / len(members(group)) if group in spectra else 0.0
-            values[device] = GAIN * math.sqrt(power)
-        total = math.sqrt(sum(v ** 2 for v in values.values()))
-        lines += [f"frequency = {frequency:.10e}", f"inoise_spectrum = {total / GAIN:.10e}", f"onoise_spectrum = {total:.10e}"]
-        for device, value in values.items():
-            if (frequency, device) in skip:
-                continue
-            lines.append(f"onoise_{device} = {value:.10e}")
-            lines.append(f"onoise_{device}_thermal = {0.8 * value:.10e}")
-    return lines
+            values += [GAIN * math.sqrt(power), 0.8 * GAIN * math.sqrt(power)]
+        total = math.sqrt(sum(value ** 2 for value in values[::2]))
+        rows.append([frequency, total / GAIN] + values + [total])
+    lines = ["Title: noise grouping case", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(rows)}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
 
 
 def white(level):
