@@ -10,8 +10,10 @@ Vsense_c c ci 0
 Vsense_d d di 0
 
 * arms
+* The arm's mean potential is clamped to -1 to 2 V, well outside the contacts' 0 to 0.8 V. Without
+* the clamp Newton can find a second operating point near -500 V where the arm's resistance vanishes.
 Rab ai abx {rarm*(1+imbalance)} noisy={noisy}
-Bab abx bi v=v(ai,abx)*coeff*(v(ai)+v(bi))/2
+Bab abx bi v=v(ai,abx)*coeff*max(-1, min(2, (v(ai)+v(bi))/2))
 Rbc bi ci {rarm} noisy={noisy}
 Rcd ci di {rarm} noisy={noisy}
 Rda di ai {rarm} noisy={noisy}
