@@ -45,9 +45,12 @@ cloadn outn 0 10p
 .save v(outp) v(outn) v(hall) v(xchan.xcore.h_c) v(rst_n) i(vdda) i(vddd) i(vsa) i(vsb) i(vsc) i(vsd)
 .save v(xchan.xcore.h_r1) v(xchan.xcore.h_r4) v(xchan.xcore.h_tie) v(xchan.xcore.h_fa) v(xchan.xcore.h_fb)
 .save v(xchan.xcore.vip) v(xchan.xcore.vin) v(xchan.xcore.vqp) v(xchan.xcore.vqn)
-.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+* Most steps go to the level shifters' latches at each control edge, and reltol 3e-4 with a trtol
+* of 14 takes about a quarter of them off (doc/notes/channel_cpu_time.rst). reltol 1e-3 stops
+* with 'timestep too small' in the supply ramp.
+.options method=gear reltol=3e-4 xtrtol=14 rshunt=1e12
 .control
-tran 50n @TSTOP@ 0 200n
+tran 50n @TSTOP@ 0 1u
 let vout = v(outp) - v(outn)
 let iplate = (abs(i(vsa)) + abs(i(vsb)) + abs(i(vsc)) + abs(i(vsd)))/2
 set wr_singlescale
