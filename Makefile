@@ -1,5 +1,5 @@
 # lacspin build and runs
-LEAVES  := inv_hv bias spin stage1 stage2 rrl_sense rrl_int rrl_gm
+LEAVES  := inv_hv bias spin stage1 stage2 rrl_sense rrl_int
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
@@ -35,7 +35,7 @@ build/rtl/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
 channel: all
 	$(PYTHON) scripts/channel.py --corner $(CORNER)
 
-# leaf benches that no locked row judges: sense and feedback transconductors at tt
+# leaf benches that no locked row judges: sense transconductor, and the feedback transconductors inside stage1, at tt
 leaf: all
 	signoff sim signoff/lacspin.toml sense_leaf --corner tt
 	signoff sim signoff/lacspin.toml gm_leaf --corner tt

@@ -20,6 +20,9 @@ iref vdda iref 10u
 
 * plate with its thermal noise, which the estimate logs and leaves out; Hall emf in series at contact B
 xplate pa pbi pc pd hall plate noisy=1
+* The plate's quadratic bridge term has a second root near -1 kV, where Newton landed once the
+* netlist order changed; the nodeset starts it at the real one.
+.nodeset v(pa)=0.7 v(pbi)=0.35 v(pc)=0 v(pd)=0.35
 vhb pb pbi dc 0 ac 1
 
 * P1 controls with the feedback transconductors connected

@@ -45,6 +45,8 @@ REQUIRED = ("read switches", "plate bias", "Cin", "pseudo-resistors", "input pai
 NOISY = re.compile(r"sg13_(hv|lv)_[np]mos|rppd|rhigh|rsil|cap_cmim")
 FOLDED = {"ifip", "ifin"}
 STAGE1_OUT = {"o1p", "o1n"}
+TRANSCONDUCTOR_INPUTS = {"gip", "gin", "gqp", "gqn"}
+TRANSCONDUCTOR_BIAS = {"ib_gm_i", "ib_gm_q"}
 
 
 class Element:
@@ -241,30 +243,34 @@ def expected_devices(top, subckts, roots):
 
 
 def derived_nets(stage1):
-    """Nets of stage1 found from ports: the pair's gates and common source, the feedback capacitors' far side."""
-    gates, sources, far = set(), set(), set()
+    """Nets of stage1 found from ports: the pair's gates and common source, the feedback capacitors' far side,
+    and the feedback transconductors' degeneration and drain nets."""
+    gates, sources, far, transconductor = set(), set(), set(), set()
     for element in stage1.elements.values():
         if element.mos and element.model.endswith("pmos") and element.ends & FOLDED and element.gate not in stage1.ports:
             gates.add(element.gate)
             sources |= element.ends - FOLDED
         if element.mos and element.gate in {"fa", "fan", "fb", "fbn"}:
             far |= element.ends - {"outp", "outn"}
-    return gates, sources, far
+        if element.mos and element.gate in TRANSCONDUCTOR_INPUTS:
+            transconductor |= element.ends
+    return gates, sources, far, transconductor
 
 
 # A device is grouped by the leaf that holds it and by the ports its terminals touch, never by its
-# own name or an inner net's, since extraction renames both. Inside stage1 three more nets are found
-# from ports: the pair's gates and common source (a PMOS on a folded node) and the feedback
-# capacitors' far side (behind the fa/fb chopper). A device that no rule puts ahead of the
+# own name or an inner net's, since extraction renames both. Inside stage1 more nets are found
+# from ports: the pair's gates and common source (a PMOS on a folded node), the feedback
+# capacitors' far side (behind the fa/fb chopper), and the feedback transconductors' inner nets
+# (the ends of a MOS gated by gip, gin, gqp or gqn). A device that no rule puts ahead of the
 # demodulators counts as it is, which errs high.
 def stage1_group(element, nets):
-    gates, sources, far = nets
+    gates, sources, far, transconductor = nets
     gate, ends = element.gate, element.ends
     if gate in {"fa", "fan", "fb", "fbn"}:
         return "feedback chopper"
     if gate == "tie":
         return "settle switches"
-    if gate in {"en", "enn"}:
+    if gate in {"en", "enn"} or gate in TRANSCONDUCTOR_BIAS or ends & (TRANSCONDUCTOR_BIAS | transconductor):
         return "feedback transconductors"
     if gate in {"c2", "c2n"}:
         return "injection chopper"
@@ -301,8 +307,6 @@ def leaf_group(leaf, element, cache):
         return "sense choppers" if gate in {"c", "cn", "q", "qn"} else "sense transconductor"
     if leaf.name == "rrl_int":
         return "integrators"
-    if leaf.name == "rrl_gm":
-        return "feedback transconductors"
     if leaf.name == "bias":
         # the reference diode feeds every mirror, but only the plate current reaches the output differentially
         if ends & {"ib_spin", "iref"}:

@@ -10,18 +10,14 @@ xbias vdda vss iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i i
 xspin vdda vss ib_spin plate_a plate_b plate_c plate_d inp inn h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 spin
 
 * amplifier
-xstage1 vdda vss ib_s1 vcm inp inn fbp fbn o1p o1n vg2 ifip ifin ifqp ifqn dump
-+ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie cm1o cm1i stage1
+xstage1 vdda vss ib_s1 vcm inp inn fbp fbn o1p o1n vg2 ifip ifin gip gin gqp gqn ib_gm_i ib_gm_q
++ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_en h_enn h_tie cm1o cm1i stage1
 xstage2 vdda vss ib_s2 vcm o1p o1n outp outn vg2 cm2o cm2i stage2
 
 * ripple reduction loop
 xsense vdda vss ib_sense vcm outp outn h_c h_cn h_q h_qn iip iin iqp iqn rrl_sense
 xint_i vdda vss ib_int_i vcm iip iin vip vin h_irst rrl_int
 xint_q vdda vss ib_int_q vcm iqp iqn vqp vqn h_rst_q rrl_int
-* A positive output offset lowers vip, which must raise the current into ifip:
-* each gm's outn feeds the side-1 folded node.
-xgm_i vdda vss ib_gm_i gip gin ifin ifip dump h_en h_enn rrl_gm
-xgm_q vdda vss ib_gm_q gqp gqn ifqn ifqp dump h_en h_enn rrl_gm
 .ends lacspin_analog
 
 * control drivers: standard-cell buffer, then level shifter to vdda; complements at 3.3 V

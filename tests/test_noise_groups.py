@@ -36,7 +36,7 @@ def test_extracted_names_give_the_same_groups(tmp_path):
     head, body = cells.split(".subckt stage1", 1)
     body, tail = body.split(".ends", 1)
     names = {}
-    inner = ["g1", "g2", "k1", "r1", "ts", "vbn", "hn", "u1", "wn", "vcn", "vcp", "cx", "ca"]
+    inner = ["g1", "g2", "k1", "r1", "ts", "vbn", "hn", "u1", "wn", "vcn", "vcp", "cx", "ca", "sai", "sbi", "dai", "dump"]
     lines = []
     for number, line in enumerate(body.splitlines()):
         if line.startswith("X"):

@@ -43,8 +43,12 @@ DEVICES = {
     "n.xdut.xsense.xmi1.nsg13_hv_pmos": "sense transconductor",
     "n.xdut.xsense.xmci1.nsg13_hv_nmos": "sense choppers",
     "n.xdut.xint_i.xmip.nsg13_hv_pmos": "integrators",
-    "n.xdut.xgm_i.xma.nsg13_hv_pmos": "feedback transconductors",
-    "n.xdut.xgm_i.xrdeg.nr1": "feedback transconductors",
+    "n.xdut.xstage1.xmrefi.nsg13_hv_pmos": "feedback transconductors",
+    "n.xdut.xstage1.xmtai.nsg13_hv_pmos": "feedback transconductors",
+    "n.xdut.xstage1.xmai.nsg13_hv_pmos": "feedback transconductors",
+    "n.xdut.xstage1.xrdegi.nr1": "feedback transconductors",
+    "n.xdut.xstage1.xmsapi.nsg13_hv_nmos": "feedback transconductors",
+    "n.xdut.xstage1.xmnd.nsg13_hv_nmos": "stage1 bias and CMFB",
 }
 
 PARAMETERS = {

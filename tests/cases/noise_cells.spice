@@ -26,7 +26,8 @@ XMR1B plate_b r1 inp vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1
 XMR1D plate_d r1 inn vss sg13_hv_nmos w=16u l=0.45u ng=4 m=1
 .ends
 
-.subckt stage1 vdda vss ib vcm inp inn outp outn o1p o1n vg2 ifip ifin ifqp ifqn dump c cn c2 c2n fa fan fb fbn tie cmo cmi
+.subckt stage1 vdda vss ib vcm inp inn outp outn o1p o1n vg2 ifip ifin gip gin gqp gqn ib_gm_i ib_gm_q
++ c cn c2 c2n fa fan fb fbn en enn tie cmo cmi
 XCIN1A inp g1 cap_cmim w=66.6u l=66.6u m=1
 XCIN2A inn g2 cap_cmim w=66.6u l=66.6u m=1
 XCFB1 k1 g1 cap_cmim w=5.15u l=5.15u m=1
@@ -47,6 +48,12 @@ XMS1 u1 cmi vdda vdda sg13_hv_pmos w=12u l=12u ng=1 m=1
 XMU1 u1 cn wn vdda sg13_hv_pmos w=8u l=0.45u ng=1 m=1
 XMCP1 o1n vcp wn vdda sg13_hv_pmos w=20u l=1u ng=2 m=1
 XMCA1 cx o1p ca vdda sg13_hv_pmos w=10u l=1u ng=1 m=1
+XMREFI ib_gm_i ib_gm_i vdda vdda sg13_hv_pmos w=4u l=4u ng=1 m=1
+XMTAI sai ib_gm_i vdda vdda sg13_hv_pmos w=2.8u l=4u ng=1 m=1
+XMAI dai gin sai sai sg13_hv_pmos w=40u l=1u ng=4 m=1
+XRDEGI sai sbi vss rppd w=0.5u l=84u m=1 b=9
+XMSAPI ifin en dai vss sg13_hv_nmos w=2u l=0.5u ng=1 m=1
+XMND dump dump vss vss sg13_hv_nmos w=20u l=1u ng=2 m=1
 .ends
 
 .subckt stage2 vdda vss ib vcm inp inn outp outn vg2 cm cmin
@@ -63,18 +70,12 @@ XMCI1 iip c d2i vss sg13_hv_nmos w=1u l=0.5u ng=1 m=1
 XMIP f1 inp tail tail sg13_hv_pmos w=20u l=2u ng=2 m=1
 .ends
 
-.subckt rrl_gm vdda vss ib inp inn outp outn dump en enn
-XMA da inn sa sa sg13_hv_pmos w=40u l=1u ng=4 m=1
-XRDEG sa sb vss rppd w=0.5u l=84u m=1 b=9
-.ends
-
 .subckt analog vdda vss iref plate_a plate_b plate_c plate_d outp outn h_c
 xbias vdda vss iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
 xspin vdda vss ib_spin plate_a plate_b plate_c plate_d inp inn h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4 spin
-xstage1 vdda vss ib_s1 vcm inp inn outp outn o1p o1n vg2 ifip ifin ifqp ifqn dump
-+ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_tie cm1 cm1 stage1
+xstage1 vdda vss ib_s1 vcm inp inn outp outn o1p o1n vg2 ifip ifin vip vin vqp vqn ib_gm_i ib_gm_q
++ h_c h_cn h_c2 h_c2n h_fa h_fan h_fb h_fbn h_en h_enn h_tie cm1 cm1 stage1
 xstage2 vdda vss ib_s2 vcm o1p o1n outp outn vg2 cm2 cm2 stage2
 xsense vdda vss ib_sense vcm outp outn h_c h_cn h_q h_qn iip iin iqp iqn rrl_sense
 xint_i vdda vss ib_int_i vcm iip iin vip vin h_rst rrl_int
-xgm_i vdda vss ib_gm_i vip vin ifin ifip dump h_en h_enn rrl_gm
 .ends analog
