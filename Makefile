@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq channel leaf plots test clean
+.PHONY: all setup netlists seq layout channel leaf plots test clean
 
 all: netlists seq
 
@@ -30,6 +30,13 @@ seq: build/rtl/lacspin_seq_cosim.vvp
 build/rtl/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/lacspin_seq_cosim.sv rtl/lacspin_seq.sv
+
+# stage1 drawn by the kit's Magic generators, GDS in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/stage1.gds
+
+build/layout/stage1.gds: layout/stage1.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl >build/layout.log 2>&1
 
 # whole channel at one corner, loop on and off
 channel: all
