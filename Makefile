@@ -37,6 +37,7 @@ layout: build/layout/stage1.gds
 
 build/layout/stage1.gds: layout/stage1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl >build/layout.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
 
 # whole channel at one corner, loop on and off
 channel: all
