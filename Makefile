@@ -5,6 +5,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORNER  ?= tt
 
 .PHONY: all setup netlists seq layout channel leaf plots test clean

@@ -11,6 +11,9 @@ iref vdda iref 10u
 
 * plate, Hall emf as a series source at the read contacts
 xplate pa pbi pc pdi hall plate noisy=0
+* The plate's quadratic bridge term has a second root near -1 kV, where Newton lands for some
+* netlist orders; the nodeset starts it at the real one.
+.nodeset v(pa)=0.7 v(pbi)=0.35 v(pc)=0 v(pdi)=0.35
 vhb pb pbi dc 0 ac 0.5
 vhd pd pdi dc 0 ac -0.5
 

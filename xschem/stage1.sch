@@ -82,9 +82,6 @@ C {lab_pin.sym} -1180 -440 0 1 {name=l6 lab=tie}
 C {lab_pin.sym} -1140 -410 0 0 {name=l7 lab=vcm}
 C {lab_pin.sym} -1140 -440 0 0 {name=l8 lab=vss}
 T {tie, charges 46 pF in well under a period} -1180 -380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 -440 0 0 {name=CPG1 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -1000 -410 0 0 {name=l9 lab=vss}
-T {gate node wiring across the pair} -980 -420 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1000 -730 0 0 {name=MFA1N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 -760 0 0 {name=l10 lab=outn}
 C {lab_pin.sym} -1020 -730 0 1 {name=l11 lab=fa}
@@ -140,9 +137,6 @@ C {lab_pin.sym} -1180 440 0 1 {name=l28 lab=tie}
 C {lab_pin.sym} -1140 410 0 0 {name=l29 lab=vcm}
 C {lab_pin.sym} -1140 440 0 0 {name=l30 lab=vss}
 T {tie} -1180 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -1000 440 2 1 {name=CPG2 model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} -1000 410 0 0 {name=l31 lab=vss}
-T {gate node wiring} -980 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -1000 730 2 1 {name=MFA2N l=0.45u w=0.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -980 760 0 0 {name=l32 lab=outp}
 C {lab_pin.sym} -1020 730 0 1 {name=l33 lab=fa}
@@ -229,9 +223,7 @@ N 420 -450 420 -420 {lab=dump}
 N 500 -450 500 -420 {lab=dump}
 N 420 -420 500 -420 {lab=dump}
 N 220 -450 220 -120 {lab=ifin}
-N 220 -400 260 -400 {lab=ifin}
 N 700 -450 700 -60 {lab=ifip}
-N 660 -400 700 -400 {lab=ifip}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -820 0 0 {name=MREFI l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 -820 0 0 {name=l54 lab=vdda}
 T {reference diode, 5 uA from ib, Vov about 0.3 V} 40 -720 0 0 0.2 0.2 {}
@@ -245,11 +237,6 @@ C {lab_pin.sym} 600 -820 0 1 {name=l58 lab=vdda}
 T {tail matched to MTAI} 620 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 460 -700 3 0 {name=RDEGI w=0.5u l=84u model=rppd body=vss spiceprefix=X b=9 m=1}
 T {430 kOhm degeneration: 2 uS with 2/gm, 2.3 uA at 1 V} 380 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 390 -670 0 0 {name=CPSAI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 390 -640 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 530 -670 0 0 {name=CPSBI model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 530 -640 0 0 {name=l60 lab=vss}
-T {degeneration ends} 400 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -620 0 0 {name=MAI l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 -620 0 1 {name=l61 lab=gin}
 T {pair side of the ifin output, 1/gm 19 kOhm at 3.5 uA, own well} 100 -580 0 0 0.2 0.2 {}
@@ -272,11 +259,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 720 -480 2 0 {name=MSBNI l=0.5u w=2u ng=1 m=1 mod
 C {lab_pin.sym} 740 -480 0 0 {name=l70 lab=en}
 C {lab_pin.sym} 700 -480 0 1 {name=l71 lab=vss}
 T {en switch, matched} 720 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 290 -400 3 0 {name=CPOPI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 320 -400 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 630 -400 1 0 {name=CPONI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 600 -400 0 1 {name=l73 lab=vss}
-T {output runs to the folded nodes} 240 -340 0 0 0.2 0.2 {}
 T {A positive output offset lowers vip, which must raise the current into ifip:
 the side fed by gin (MAI) goes to ifin, the side fed by gip (MBI) to ifip} 60 -1060 0 0 0.2 0.2 {}
 
@@ -311,11 +293,9 @@ N 1260 -420 1260 -380 {lab=dump}
 N 1220 -380 1260 -380 {lab=dump}
 N 1220 -380 1220 -350 {lab=dump}
 N 1020 -450 1020 -310 {lab=ifqn}
-N 1020 -400 1060 -400 {lab=ifqn}
 N 1020 -340 1160 -340 {lab=ifqn}
 N 1160 -340 1160 -310 {lab=ifqn}
 N 1500 -450 1500 -310 {lab=ifqp}
-N 1460 -400 1500 -400 {lab=ifqp}
 N 1360 -340 1500 -340 {lab=ifqp}
 N 1360 -340 1360 -310 {lab=ifqp}
 N 1020 -250 1020 -60 {lab=ifip}
@@ -335,11 +315,6 @@ C {lab_pin.sym} 1400 -820 0 1 {name=l78 lab=vdda}
 T {tail matched to MTAQ} 1420 -770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1260 -700 3 0 {name=RDEGQ w=0.5u l=84u model=rppd body=vss spiceprefix=X b=9 m=1}
 T {430 kOhm degeneration} 1180 -760 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1190 -670 0 0 {name=CPSAQ model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1190 -640 0 0 {name=l79 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1330 -670 0 0 {name=CPSBQ model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1330 -640 0 0 {name=l80 lab=vss}
-T {degeneration ends} 1200 -630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -620 0 0 {name=MAQ l=1u w=40u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1080 -620 0 1 {name=l81 lab=gqn}
 T {pair side of the ifqn output, own well} 900 -580 0 0 0.2 0.2 {}
@@ -360,11 +335,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 1520 -480 2 0 {name=MSBNQ l=0.5u w=2u ng=1 m=1 mo
 C {lab_pin.sym} 1540 -480 0 0 {name=l89 lab=en}
 C {lab_pin.sym} 1500 -480 0 1 {name=l90 lab=vss}
 T {en and dump switches matched to MSAPQ} 1300 -440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1090 -400 3 0 {name=CPOPQ model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1120 -400 0 0 {name=l91 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1430 -400 1 0 {name=CPONQ model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1400 -400 0 1 {name=l92 lab=vss}
-T {output runs to the c2 chopper} 1040 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1240 -350 0 0 {name=MND l=1u w=20u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1260 -320 0 0 {name=l93 lab=vss}
 C {lab_pin.sym} 1260 -350 0 0 {name=l94 lab=vss}
@@ -402,9 +372,7 @@ N 1980 -580 2380 -580 {lab=wp}
 N 2380 -670 2380 -580 {lab=wp}
 N 2300 -580 2300 -530 {lab=wp}
 N 1900 -470 1900 -410 {lab=o1n}
-N 1880 -440 1900 -440 {lab=o1n}
 N 2300 -470 2300 -410 {lab=o1p}
-N 2300 -440 2320 -440 {lab=o1p}
 N 1900 -350 1900 -310 {lab=hn}
 N 1820 -310 1980 -310 {lab=hn}
 N 1820 -310 1820 -280 {lab=hn}
@@ -423,8 +391,6 @@ N 2380 -220 2380 -140 {lab=ifin}
 N 2300 -140 2300 820 {lab=ifin}
 N 1840 200 1900 200 {lab=ifip}
 N 2300 200 2360 200 {lab=ifin}
-N 1900 400 1920 400 {lab=ifip}
-N 2280 400 2300 400 {lab=ifin}
 N 1900 880 1900 1000 {lab=vss}
 N 2300 880 2300 1000 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -820 0 0 {name=MS1 l=12u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -457,11 +423,6 @@ C {lab_pin.sym} 2340 -500 0 0 {name=l117 lab=vcp}
 C {lab_pin.sym} 2300 -500 0 1 {name=l118 lab=vdda}
 C {lab_pin.sym} 1900 -440 0 0 {name=l119 lab=o1n}
 C {lab_pin.sym} 2300 -440 0 1 {name=l120 lab=o1p}
-C {sg13g2_pr/cap_cpara.sym} 1850 -440 1 0 {name=CPO2 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 1820 -440 0 1 {name=l121 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2350 -440 3 0 {name=CPO1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 2380 -440 0 0 {name=l122 lab=vss}
-T {output wiring} 2400 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 -380 0 0 {name=MCN1 l=1u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 -380 0 1 {name=l123 lab=vcn}
 C {lab_pin.sym} 1900 -380 0 0 {name=l124 lab=vss}
@@ -482,11 +443,6 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -250 2 0 {name=MD2 l=0.45u w=4u ng=1 m=1 mod
 C {lab_pin.sym} 2420 -250 0 0 {name=l133 lab=c}
 C {lab_pin.sym} 2380 -250 0 1 {name=l134 lab=vss}
 T {demodulator: straight on c, crossed on cn, a few ohms beside the cascode} 1960 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1950 400 3 0 {name=CPF1 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 1980 400 0 0 {name=l135 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2250 400 1 0 {name=CPF2 model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 2220 400 0 1 {name=l136 lab=vss}
-T {folded node wiring} 2040 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1880 850 0 0 {name=MNS1 l=16u w=82u ng=6 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1860 850 0 1 {name=l137 lab=vbn}
 C {lab_pin.sym} 1900 850 0 0 {name=l138 lab=vss}
