@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq layout channel leaf plots test clean
+.PHONY: all setup netlists seq layout layout-png channel leaf plots test clean
 
 all: netlists seq
 
@@ -39,6 +39,9 @@ layout: build/layout/stage1.gds
 build/layout/stage1.gds: layout/stage1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl >build/layout.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/stage1.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/stage1_layout.png 1000
 
 # whole channel at one corner, loop on and off
 channel: all

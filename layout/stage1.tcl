@@ -145,6 +145,26 @@ proc tap_strip {diff contact x1 x2 y net dir} {
     riser $net $vx [expr {$y + 0.5}] $dir
 }
 
+# Cfb is 40 fF, so a few fF from a gate node to k1, k2 or the outputs cost a tenth of a dB of gain.
+# The gate nodes take the tracks nearest the row and the first spines, the quiet nets (supplies,
+# bias and controls) come next, and the signal nets last.
+set gates {g1 g2}
+set quiet {vdda vss ib vbn vcn vcp vcm ts cmi cmo vg2 ib_gm_i ib_gm_q r1 r2
+           tie fa fan fb fbn c cn c2 c2n en enn}
+proc rank {net} {
+    global gates quiet
+    if {[lsearch $gates $net] >= 0} { return 0 }
+    if {[lsearch $quiet $net] >= 0} { return 1 }
+    return 2
+}
+proc by_rank {nets} {
+    set ordered {}
+    foreach want {0 1 2} {
+        foreach net $nets { if {[rank $net] == $want} { lappend ordered $net } }
+    }
+    return $ordered
+}
+
 # channels: the risers of one direction from one row, each net on a metal4 track
 set tracks {}
 proc channel {ybase dir} {
@@ -154,6 +174,7 @@ proc channel {ybase dir} {
         lassign $rs net x y d
         if {$d eq $dir && [lsearch $nets $net] < 0} { lappend nets $net }
     }
+    set nets [by_rank $nets]
     set step [expr {$dir eq "up" ? 2.0 : -2.0}]
     set j 0
     foreach net $nets {
@@ -183,13 +204,15 @@ proc channel {ybase dir} {
 set spine_ext {}
 proc spines {x0} {
     global tracks spine_x spine_ext spine_top
-    set i 0
+    set nets {}
     foreach t $tracks {
         set net [lindex $t 0]
-        if {![info exists spine_x($net)]} {
-            set spine_x($net) [expr {$x0 + 3.0 * $i}]
-            incr i
-        }
+        if {[lsearch $nets $net] < 0} { lappend nets $net }
+    }
+    set x $x0
+    foreach net [by_rank $nets] {
+        set spine_x($net) $x
+        set x [expr {$x + ([rank $net] == 0 ? 8.0 : 3.0)}]
     }
     foreach t $tracks {
         lassign $t net xmin ty
@@ -229,13 +252,13 @@ foreach cinrow $rows {
     foreach x $xs side $sides {
         put cin_unit $x $y
         set sign [expr {$side == 1 ? 1 : -1}]
-        r via4 [expr {$x - 30}] [expr {$y + $sign * 14}] [expr {$x + 30}] [expr {$y + $sign * 20}]
+        r via4 [expr {$x - 30}] [expr {$y + $sign * 16.6 - 0.6}] [expr {$x + 30}] [expr {$y + $sign * 16.6 + 0.6}]
         r via6 [expr {$x - 30}] [expr {$y + $sign * 4}] [expr {$x + 30}] [expr {$y + $sign * 12}]
     }
-    lappend tracks [list g1 [expr {$left + 10}] [expr {$y + 16.5}]]
-    lappend tracks [list g2 [expr {$left + 10}] [expr {$y - 17.0}]]
-    r metal4 [expr {$left + 10}] [expr {$y + 13}] [expr {$right - 12}] [expr {$y + 21}]
-    r metal4 [expr {$left + 10}] [expr {$y - 21}] [expr {$right - 12}] [expr {$y - 13}]
+    lappend tracks [list g1 [expr {$left + 10}] [expr {$y + 16.35}]]
+    lappend tracks [list g2 [expr {$left + 10}] [expr {$y - 16.85}]]
+    r metal4 [expr {$left + 10}] [expr {$y + 15.6}] [expr {$right - 12}] [expr {$y + 17.6}]
+    r metal4 [expr {$left + 10}] [expr {$y - 17.6}] [expr {$right - 12}] [expr {$y - 15.6}]
     r metal7 [expr {$left - 10}] [expr {$y + 3}] [expr {$right - 12}] [expr {$y + 13}]
     r metal7 [expr {$left + 12}] [expr {$y - 13}] [expr {$right + 10}] [expr {$y - 3}]
 }
@@ -284,32 +307,66 @@ proc place_row {devices x0 ytop gap well tapnet} {
     return [channel [expr {$y - $tall - 6.0}] down]
 }
 
-# input pair: MP1A MP2A MP2B MP1B (ABBA about the centre line) in one well
-set pair {
-    {sg13_hv_pmos 500 2 50 ifip g1 ts}
-    {sg13_hv_pmos 500 2 50 ifin g2 ts}
-    {sg13_hv_pmos 500 2 50 ifin g2 ts}
-    {sg13_hv_pmos 500 2 50 ifip g1 ts}
+proc row_width {devices gap} {
+    set width 0.0
+    foreach dev $devices {
+        set pitch [expr {[lindex $dev 2] + 0.38}]
+        set width [expr {$width + [lindex $dev 3] * $pitch + 3.0 + $gap}]
+    }
+    return $width
 }
-set width [expr {4 * (50 * 2.38 + 3.0) + 3 * 3.0}]
-set ynext [place_row $pair [expr {-$width / 2.0}] -135.0 3.0 1 vdda]
 
-# PMOS with the well at vdda: tail and bias, CMFB, output-side sources and chopper, cascodes,
-# pseudo-resistors, feedback chopper halves, transconductor references and tails
-set pmos {
+# a row whose first devices sit left of the centre line and whose core is mirrored about it
+proc centred_row {ends core_left core_right tail ytop well tapnet} {
+    set x0 [expr {-[row_width [concat $ends $core_left] 3.0]}]
+    return [place_row [concat $ends $core_left $core_right $tail] $x0 $ytop 3.0 $well $tapnet]
+}
+
+# input pair: MP1A MP2A MP2B MP1B (ABBA about the centre line) in one well, shorted dummies at
+# both ends
+set dummy {sg13_hv_pmos 20 2 2 vdda vdda vdda}
+set ynext [centred_row [list $dummy] {
+    {sg13_hv_pmos 500 2 50 ifip g1 ts}
+    {sg13_hv_pmos 500 2 50 ifin g2 ts}
+} {
+    {sg13_hv_pmos 500 2 50 ifin g2 ts}
+    {sg13_hv_pmos 500 2 50 ifip g1 ts}
+} [list $dummy] -135.0 1 vdda]
+
+# PMOS with the well at vdda. Mirrored about the centre line: output-side sources, cascodes and
+# chopper, pseudo-resistors and the feedback chopper's PMOS halves. Tail, bias and transconductor
+# references on the left, CMFB on the right.
+set ynext [centred_row {
     {sg13_hv_pmos 20 2 1 ib ib vdda}
     {sg13_hv_pmos 200 2 10 ts ib vdda}
     {sg13_hv_pmos 20 2 1 vbn ib vdda}
     {sg13_hv_pmos 10 2 1 vcn ib vdda}
     {sg13_hv_pmos 1.5 4 1 vcp vcp vdda}
+    {sg13_hv_pmos 4 4 1 ib_gm_i ib_gm_i vdda}
+    {sg13_hv_pmos 4 4 1 ib_gm_q ib_gm_q vdda}
+    {sg13_hv_pmos 2.8 4 1 sai ib_gm_i vdda}
+    {sg13_hv_pmos 2.8 4 1 saq ib_gm_q vdda}
+} {
     {sg13_hv_pmos 12 12 1 u1 cmi vdda}
+    {sg13_hv_pmos 20 1 2 o1n vcp wn}
     {sg13_hv_pmos 8 0.45 1 u1 cn wn}
     {sg13_hv_pmos 8 0.45 1 u1 c wp}
-    {sg13_hv_pmos 20 1 2 o1n vcp wn}
-    {sg13_hv_pmos 20 1 2 o1p vcp wp}
+    {sg13_hv_pmos 0.5 4 1 r1 r1 g1}
+    {sg13_hv_pmos 0.5 4 1 r1 r1 k1}
+    {sg13_hv_pmos 1.2 0.45 1 outn fan k1}
+    {sg13_hv_pmos 1.2 0.45 1 outp fbn k1}
+} {
+    {sg13_hv_pmos 1.2 0.45 1 outn fbn k2}
+    {sg13_hv_pmos 1.2 0.45 1 outp fan k2}
+    {sg13_hv_pmos 0.5 4 1 r2 r2 k2}
+    {sg13_hv_pmos 0.5 4 1 r2 r2 g2}
     {sg13_hv_pmos 8 0.45 1 u2 c wn}
     {sg13_hv_pmos 8 0.45 1 u2 cn wp}
+    {sg13_hv_pmos 20 1 2 o1p vcp wp}
     {sg13_hv_pmos 12 12 1 u2 cmi vdda}
+} {
+    {sg13_hv_pmos 2.8 4 1 sbq ib_gm_q vdda}
+    {sg13_hv_pmos 2.8 4 1 sbi ib_gm_i vdda}
     {sg13_hv_pmos 10 2 1 ca ib vdda}
     {sg13_hv_pmos 10 1 1 cx o1p ca}
     {sg13_hv_pmos 10 1 1 cy vg2 ca}
@@ -317,74 +374,62 @@ set pmos {
     {sg13_hv_pmos 10 1 1 cx o1n cb}
     {sg13_hv_pmos 10 2 1 cb ib vdda}
     {sg13_hv_pmos 4 12 1 cmo cmo vdda}
-    {sg13_hv_pmos 0.5 4 1 r1 r1 g1}
-    {sg13_hv_pmos 0.5 4 1 r1 r1 k1}
-    {sg13_hv_pmos 0.5 4 1 r2 r2 g2}
-    {sg13_hv_pmos 0.5 4 1 r2 r2 k2}
-    {sg13_hv_pmos 1.2 0.45 1 outn fan k1}
-    {sg13_hv_pmos 1.2 0.45 1 outp fbn k1}
-    {sg13_hv_pmos 1.2 0.45 1 outn fbn k2}
-    {sg13_hv_pmos 1.2 0.45 1 outp fan k2}
-    {sg13_hv_pmos 4 4 1 ib_gm_i ib_gm_i vdda}
-    {sg13_hv_pmos 2.8 4 1 sai ib_gm_i vdda}
-    {sg13_hv_pmos 2.8 4 1 sbi ib_gm_i vdda}
-    {sg13_hv_pmos 4 4 1 ib_gm_q ib_gm_q vdda}
-    {sg13_hv_pmos 2.8 4 1 saq ib_gm_q vdda}
-    {sg13_hv_pmos 2.8 4 1 sbq ib_gm_q vdda}
-}
-set ynext [place_row $pmos -240.0 $ynext 3.0 1 vdda]
+} $ynext 1 vdda]
 
-# NMOS on the substrate at vss: folding sinks and their bias, cascodes, demodulator, c2 chopper,
-# dump sink, CMFB loads, settle ties, feedback chopper halves, transconductor switches
-set nmos {
-    {sg13_hv_nmos 82 16 6 ifip vbn vss}
+# NMOS on the substrate at vss. Mirrored about the centre line: folding sinks, cascodes, the
+# transconductors' switches, settle ties, c2 chopper, demodulator and the feedback chopper's NMOS
+# halves. Bias and dump sink on the left, CMFB loads on the right.
+set ynext [centred_row {
     {sg13_hv_nmos 12.6 16 1 vbn vbn vss}
     {sg13_hv_nmos 0.75 4 1 vcn vcn vss}
     {sg13_hv_nmos 5 4 1 vcp vbn vss}
+    {sg13_hv_nmos 20 1 2 dump dump vss}
+} {
+    {sg13_hv_nmos 82 16 6 ifip vbn vss}
     {sg13_hv_nmos 10 1 2 o1n vcn hn}
+    {sg13_hv_nmos 2 0.5 1 ifin en dai}
+    {sg13_hv_nmos 2 0.5 1 dump enn dai}
+    {sg13_hv_nmos 2 0.5 1 ifqn en daq}
+    {sg13_hv_nmos 2 0.5 1 dump enn daq}
+    {sg13_hv_nmos 1 0.45 1 g1 tie vcm}
+    {sg13_hv_nmos 1 0.45 1 k1 tie vcm}
+    {sg13_hv_nmos 2 0.45 1 ifqn c2n ifip}
+    {sg13_hv_nmos 2 0.45 1 ifqp c2 ifip}
     {sg13_hv_nmos 4 0.45 1 ifip c hn}
     {sg13_hv_nmos 4 0.45 1 ifin cn hn}
+    {sg13_hv_nmos 0.6 0.45 1 outn fa k1}
+    {sg13_hv_nmos 0.6 0.45 1 outp fb k1}
+} {
+    {sg13_hv_nmos 0.6 0.45 1 outn fb k2}
+    {sg13_hv_nmos 0.6 0.45 1 outp fa k2}
     {sg13_hv_nmos 4 0.45 1 ifip cn hp}
     {sg13_hv_nmos 4 0.45 1 ifin c hp}
-    {sg13_hv_nmos 10 1 2 o1p vcn hp}
-    {sg13_hv_nmos 2 0.45 1 ifqp c2 ifip}
-    {sg13_hv_nmos 2 0.45 1 ifqn c2n ifip}
     {sg13_hv_nmos 2 0.45 1 ifqn c2 ifin}
     {sg13_hv_nmos 2 0.45 1 ifqp c2n ifin}
-    {sg13_hv_nmos 20 1 2 dump dump vss}
+    {sg13_hv_nmos 1 0.45 1 k2 tie vcm}
+    {sg13_hv_nmos 1 0.45 1 g2 tie vcm}
+    {sg13_hv_nmos 2 0.5 1 dump enn dbq}
+    {sg13_hv_nmos 2 0.5 1 ifqp en dbq}
+    {sg13_hv_nmos 2 0.5 1 dump enn dbi}
+    {sg13_hv_nmos 2 0.5 1 ifip en dbi}
+    {sg13_hv_nmos 10 1 2 o1p vcn hp}
+    {sg13_hv_nmos 82 16 6 ifin vbn vss}
+} {
     {sg13_hv_nmos 2 2 1 cx cx vss}
     {sg13_hv_nmos 2 2 1 cy cy vss}
     {sg13_hv_nmos 2 2 1 cmo cx vss}
-    {sg13_hv_nmos 1 0.45 1 g1 tie vcm}
-    {sg13_hv_nmos 1 0.45 1 k1 tie vcm}
-    {sg13_hv_nmos 1 0.45 1 k2 tie vcm}
-    {sg13_hv_nmos 1 0.45 1 g2 tie vcm}
-    {sg13_hv_nmos 0.6 0.45 1 outn fa k1}
-    {sg13_hv_nmos 0.6 0.45 1 outp fb k1}
-    {sg13_hv_nmos 0.6 0.45 1 outn fb k2}
-    {sg13_hv_nmos 0.6 0.45 1 outp fa k2}
-    {sg13_hv_nmos 2 0.5 1 ifin en dai}
-    {sg13_hv_nmos 2 0.5 1 dump enn dai}
-    {sg13_hv_nmos 2 0.5 1 dump enn dbi}
-    {sg13_hv_nmos 2 0.5 1 ifip en dbi}
-    {sg13_hv_nmos 2 0.5 1 ifqn en daq}
-    {sg13_hv_nmos 2 0.5 1 dump enn daq}
-    {sg13_hv_nmos 2 0.5 1 dump enn dbq}
-    {sg13_hv_nmos 2 0.5 1 ifqp en dbq}
-    {sg13_hv_nmos 82 16 6 ifin vbn vss}
-}
-set ynext [place_row $nmos -240.0 $ynext 3.0 0 vss]
+} $ynext 0 vss]
 
 # transconductor pairs, each in its own well tied to its source
 set gm {
     {sg13_hv_pmos 40 1 4 dai gin sai}
-    {sg13_hv_pmos 40 1 4 dbi gip sbi}
     {sg13_hv_pmos 40 1 4 daq gqn saq}
     {sg13_hv_pmos 40 1 4 dbq gqp sbq}
+    {sg13_hv_pmos 40 1 4 dbi gip sbi}
 }
 set tall 5.0
 set y [expr {$ynext - 2.0 * [up_nets $gm {}] - 6.0 - $tall}]
-set x -240.0
+set x [expr {-2.0 * (4 * 1.38 + 3.0 + 10.0) + 5.0}]
 foreach dev $gm {
     lassign [row [list $dev] $x $y 3.0] x1 x2
     r nwell [expr {$x1 - 2.0}] [expr {$y - $tall - 2.0}] [expr {$x2 + 2.0}] [expr {$y + $tall + 4.5}]
@@ -405,7 +450,7 @@ save rdeg_unit
 load stage1
 set rend [expr {$rlen / 2.0 + 0.24}]
 set yr [expr {$ynext - 6.0 - 4.0 - 4.0 - $rend}]
-foreach {x0 a b} {-240.0 sai sbi -200.0 saq sbq} {
+foreach {x0 a b} {-33.0 sai sbi 6.0 saq sbq} {
     for {set i 0} {$i < $rseg} {incr i} {
         set x [expr {$x0 + 3.0 * $i}]
         put rdeg_unit $x $yr
