@@ -14,5 +14,9 @@ bench, whose plate is noiseless, kept the right root.
 Fix: a ``.nodeset`` on the four plate nodes in ``benches/noise.sp`` starts
 Newton at the real root. The bench then reads 10.6 nV/rtHz at tt again
 (``signoff sim signoff/lacspin.toml noise --corner tt --samples 0``,
-schematic), the same as before the merge. Other held benches that use the
-plate model may need the same guard if their netlist order changes.
+schematic), the same as before the merge. Once ``stage1`` was drawn, the gain
+bench landed on the same root with the extracted netlist (-57.4 dB at tt) and
+got the same nodeset; it reads 59.54 dB at tt on the extracted netlist. Other
+held benches that use the plate model may need the same guard if their netlist
+order changes, and a limit on the bridge term in the plate model would remove
+the root for all of them.
