@@ -29,14 +29,6 @@ proc label_port {name layer x1 y1 x2 y2} {
     port make
 }
 
-proc bbox_of {cell} {
-    load $cell
-    select top cell
-    set b [box values]
-    load stage1
-    return $b
-}
-
 # one cell per device size, drawn by the kit's generator
 proc mos_cell {kind w l nf} {
     set wf [expr {$w / double($nf)}]
@@ -96,9 +88,6 @@ proc mos {kind w l nf x y d g s} {
         }
         r metal2 [expr {$xd - 0.3}] [expr {$yd - 0.4}] [expr {$x2 + 0.2}] [expr {$yd + 0.4}]
         r metal2 [expr {$x1 - 0.2}] [expr {$ys - 0.4}] [expr {$xs + 0.3}] [expr {$ys + 0.4}]
-        if {$nf % 2 == 0} {
-            # the last strip is a drain: the source bus passes over it on metal2
-        }
     }
     r via2 [expr {$xd - 0.2}] [expr {$yd - 0.2}] [expr {$xd + 0.2}] [expr {$yd + 0.2}]
     r via2 [expr {$xs - 0.2}] [expr {$ys - 0.2}] [expr {$xs + 0.2}] [expr {$ys + 0.2}]
@@ -269,7 +258,7 @@ label_port inn metal7 [expr {$right + 10}] -20 [expr {$right + 30}] 0
 
 # Cfb: one unit a side at the strap ends, bottom plate on its g strap, top plate to k1 or k2
 set xcfb [expr {$right + 45}]
-foreach {y side net} [list 17.0 1 k1 [expr {-$pitch - 17.0}] 2 k2] {
+foreach {y net} [list 17.0 k1 [expr {-$pitch - 17.0}] k2] {
     put cfb_unit $xcfb $y
     r via4 [expr {$xcfb - 2.0}] [expr {$y - 2.0}] [expr {$xcfb + 2.0}] [expr {$y + 2.0}]
     r metal4 [expr {$right - 12}] [expr {$y - 3.0}] [expr {$xcfb + 3.0}] [expr {$y + 3.0}]
