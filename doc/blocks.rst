@@ -51,8 +51,8 @@ b1..b4    bias switches of phases P1..P4 (source to the ``in`` contact, ``out`` 
 r1..r4    read switches of phases P1..P4
 ========  ====================================================================
 
-``stage1``: vdda vss ib vcm inp inn outp outn o1p o1n vg2 ifip ifin ifqp ifqn dump
-c cn c2 c2n fa fan fb fbn tie cmo cmi
+``stage1``: vdda vss ib vcm inp inn outp outn o1p o1n vg2 ifip ifin gip gin gqp gqn
+ib_gm_i ib_gm_q c cn c2 c2n fa fan fb fbn en enn tie cmo cmi
 
 ========  ====================================================================
 port      use
@@ -61,13 +61,15 @@ inp, inn  plate side of Cin (40 pF each)
 outp/n    amplifier outputs (outp, outn), into the feedback chopper and Cfb (40 fF)
 o1p, o1n  first-stage outputs to ``stage2``
 vg2       gate bias that ``stage2`` needs (the first stage's CMFB target)
-ifip/n    in-phase feedback current, straight into the folded nodes
-ifqp/n    quadrature feedback current, through the c2 chopper into the folded nodes
-dump      sink at the folded nodes' potential for the disabled feedback currents
+ifip/n    the folded nodes, brought out for probes and the noise grouping only
+gip/gin   in-phase feedback transconductor's input
+gqp/gqn   quadrature feedback transconductor's input, its current through c2
+ib_gm_*   each feedback transconductor's reference current (5 uA sunk by ``bias``)
 c, cn     demodulators at the folded nodes and at the output-side sources
 c2, c2n   quadrature injection chopper
 fa, fan   feedback chopper straight (NMOS gate fa, PMOS gate fan)
 fb, fbn   feedback chopper crossed; all open while settling
+en, enn   feedback currents into the folded nodes, or into the inner dump sink
 tie       settle ties of the input nodes and both Cfb plates to vcm
 cmo, cmi  CMFB output and the output-side sources' gates; joined one level up
 ========  ====================================================================
@@ -89,16 +91,15 @@ iqp/iqn   quadrature current, chopped by q, into ``rrl_int`` (quadrature)
 
 ``rrl_int``: vdda vss ib vcm inp inn outp outn rst
 
-``rrl_gm``: vdda vss ib inp inn outp outn dump en enn
-
 Sign conventions
 ----------------
 
 * ``rrl_sense``: current flows into ``iip`` (out of the sense block) when
   v(inp) > v(inn) and c = 1.
 * ``rrl_int``: a current into ``inp`` drives ``outp`` down (inverting Miller integrator).
-* ``rrl_gm``: current flows out of ``outp`` when v(inp) > v(inn); it adds to the
-  current into the folded node on the same side.
+* ``stage1``: the in-phase feedback transconductor drives current into ``ifin``
+  when v(gip) > v(gin), and the quadrature one into ``ifin`` when v(gqp) > v(gqn)
+  and c2 = 1.
 
 Joins above the leaves
 ----------------------
