@@ -10,7 +10,7 @@ CORNER  ?= tt
 
 .PHONY: all setup netlists seq layout layout-png channel leaf plots test clean
 
-all: netlists seq
+all: netlists seq layout
 
 # tools and Python packages
 setup:
@@ -57,10 +57,11 @@ RUN ?= build/channel/tt
 plots:
 	$(PYTHON) scripts/plots.py $(RUN)
 
-# unit tests, the leaf benches, then the whole sign-off
+# unit tests, the leaf benches, stage1's layout checks, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) leaf
+	signoff run signoff/stage1.toml
 	signoff run signoff/lacspin.toml
 
 clean:
