@@ -33,3 +33,10 @@ if ! python3 -c 'import numpy, pytest, matplotlib' >/dev/null 2>&1; then
   fi
 fi
 python3 -c 'import numpy, pytest, matplotlib'
+
+# KLayout's Python module for the layout scripts (PYTHON_EXE, as the kit's flow names it)
+py=${PYTHON_EXE:-python3}
+if ! "$py" -c 'import klayout.db, klayout.lay' >/dev/null 2>&1; then
+  "$py" -m pip install --quiet --disable-pip-version-check klayout
+fi
+"$py" -c 'import klayout.db, klayout.lay'
