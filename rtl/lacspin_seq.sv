@@ -17,19 +17,12 @@ module lacspin_seq (
     output logic r3,
     output logic r4,
     output logic c,
-    output logic cn,
     output logic q,
-    output logic qn,
     output logic c2,
-    output logic c2n,
     output logic fa,
-    output logic fan,
     output logic fb,
-    output logic fbn,
     output logic tie,
-    output logic irst,
-    output logic en,
-    output logic enn
+    output logic en
 );
 
     // reset: asynchronous assert, synchronised release
@@ -131,8 +124,6 @@ module lacspin_seq (
             release_pending <= 1'b0;
             tie             <= 1'b1;
             en              <= 1'b0;
-            enn             <= 1'b1;
-            irst            <= 1'b1;
         end else begin
             if (restart)
                 settle_late <= 1'b0;
@@ -145,8 +136,6 @@ module lacspin_seq (
             chop_open <= chop_open_next;
             tie       <= tie_next;
             en        <= en_next;
-            enn       <= !en_next;
-            irst      <= !en_next;
         end
 
     // carriers, loaded on the read-close edge only
@@ -160,14 +149,14 @@ module lacspin_seq (
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            {c, cn, q, qn, c2, c2n} <= 6'b101010;
-            {fa, fan, fb, fbn}      <= 4'b0101;
+            {c, q, c2} <= 3'b111;
+            {fa, fb}   <= 2'b00;
         end else begin
-            {c, cn}   <= {c_next, !c_next};
-            {q, qn}   <= {q_next, !q_next};
-            {c2, c2n} <= {c2_next, !c2_next};
-            if (chop_open_next) {fa, fan, fb, fbn} <= 4'b0101;
-            else                {fa, fan, fb, fbn} <= {c_next, !c_next, !c_next, c_next};
+            c  <= c_next;
+            q  <= q_next;
+            c2 <= c2_next;
+            if (chop_open_next) {fa, fb} <= 2'b00;
+            else                {fa, fb} <= {c_next, !c_next};
         end
 
 endmodule
