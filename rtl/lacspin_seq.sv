@@ -1,8 +1,9 @@
 // Spinning and chopping sequencer of the lacspin channel.
-// A 6-bit tick counter splits each 64-tick spin period into four phases of 16 ticks.
-// Every output is a register of the next tick's decode, so all of them move on the
-// rising clock edge, one tick apart where an order matters (read switches open, bias
-// make, bias break, read switches close with the carriers; the three-tick settle release).
+// A 6-bit tick counter splits each 64-tick spin period into four phases of 16 ticks, and every
+// output is a register of its own decode. The read switches, choppers, ties and loop enable move
+// on the rising clock edge and the bias switches on the falling edge, so each bias step sits half
+// a tick from the nearest read edge. At a 180-degree boundary the bias passes through the state
+// two phases on, making before breaking at each step, so no contact ever sees both of its switches on.
 
 module lacspin_seq (
     input  logic clk,
@@ -63,30 +64,52 @@ module lacspin_seq (
         if (!reset_n) tick <= 6'd0;
         else          tick <= tick_next;
 
-    // switches
-    logic [3:0] bias_next;
+    // read switches
+    // A phase is read from slot 1 on. Before a 90-degree boundary the read switches open at slot 15,
+    // before a 180-degree one at slot 13, half a tick ahead of the first bias make in each case.
     logic [3:0] read_next;
+    logic [3:0] read_last;
+
+    assign read_last = phase_next[0] ? 4'd14 : 4'd12;
 
     always_comb begin
-        bias_next = 4'b0000;
         read_next = 4'b0000;
-        bias_next[phase_next] = 1'b1;
-        // next phase's bias makes one tick before the boundary
-        if (slot_next == 4'd15) bias_next[phase_next + 2'd1] = 1'b1;
-        // Read switches open a tick before that make: at a 90-degree rotation the new bias
-        // contacts are the old read contacts, and opening on the same edge lets the plate's
-        // step reach the input capacitors through switches that are still closing.
-        if (slot_next >= 4'd1 && slot_next <= 4'd13) read_next[phase_next] = 1'b1;
+        if (slot_next >= 4'd1 && slot_next <= read_last) read_next[phase_next] = 1'b1;
     end
 
     always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) begin
-            {b4, b3, b2, b1} <= 4'b0001;
-            {r4, r3, r2, r1} <= 4'b0001;
+        if (!reset_n) {r4, r3, r2, r1} <= 4'b0001;
+        else          {r4, r3, r2, r1} <= read_next;
+
+    // bias switches, loaded mid-tick
+    // At 90 degrees the next phase's bias makes at mid-slot 15 and the old one breaks at mid-slot 0.
+    // At 180 degrees the new source contact is the old sink contact, so the bias steps through the
+    // state two phases on: make it at mid-slot 13, break the old state at 14, make the next phase's
+    // at 15 and break the state in between at mid-slot 0.
+    logic [1:0] phase;
+    logic [3:0] slot;
+    logic       turn_90;
+    logic [3:0] bias_next;
+
+    assign phase   = tick[5:4];
+    assign slot    = tick[3:0];
+    assign turn_90 = tick[4];
+
+    always_comb begin
+        bias_next = 4'b0000;
+        if (turn_90) begin
+            bias_next[phase] = 1'b1;
+            if (slot == 4'd15) bias_next[phase + 2'd1] = 1'b1;
         end else begin
-            {b4, b3, b2, b1} <= bias_next;
-            {r4, r3, r2, r1} <= read_next;
+            if (slot <= 4'd13) bias_next[phase] = 1'b1;
+            if (slot >= 4'd13) bias_next[phase + 2'd2] = 1'b1;
+            if (slot == 4'd15) bias_next[phase + 2'd1] = 1'b1;
         end
+    end
+
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) {b4, b3, b2, b1} <= 4'b0001;
+        else          {b4, b3, b2, b1} <= bias_next;
 
     // settle and loop enable
     logic settle_late;
