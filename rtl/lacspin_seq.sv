@@ -1,9 +1,9 @@
 // Spinning and chopping sequencer of the lacspin channel.
-// A 6-bit tick counter splits each 64-tick spin period into four phases of 16 ticks, and every
-// output is a register of its own decode. The read switches, choppers, ties and loop enable move
-// on the rising clock edge and the bias switches on the falling edge, so each bias step sits half
-// a tick from the nearest read edge. At a 180-degree boundary the bias passes through the state
-// two phases on, making before breaking at each step, so no contact ever sees both of its switches on.
+// We count clock ticks in a 6-bit counter, so a spin period is 64 ticks and each phase 16, and every
+// output is a register of its own decode. The read switches, choppers, ties and loop enable move on
+// the rising clock edge and the bias switches on the falling edge, half a tick from any read edge.
+// At a 180-degree boundary the bias passes through the state two phases on, making before breaking
+// at each step, so no contact ever has both of its bias switches on.
 
 module lacspin_seq (
     input  logic clk,
@@ -82,10 +82,12 @@ module lacspin_seq (
         else          {r4, r3, r2, r1} <= read_next;
 
     // bias switches, loaded mid-tick
-    // At 90 degrees the next phase's bias makes at mid-slot 15 and the old one breaks at mid-slot 0.
-    // At 180 degrees the new source contact is the old sink contact, so the bias steps through the
-    // state two phases on: make it at mid-slot 13, break the old state at 14, make the next phase's
-    // at 15 and break the state in between at mid-slot 0.
+    // The path from the counter to these flops is half a clock period. P2 and P4 end at a
+    // 90-degree boundary, where the next phase's bias makes at mid-slot 15 and the old one breaks
+    // at mid-slot 0. P1 and P3 end at a 180-degree boundary, where the new source contact is the
+    // old sink contact, so the bias steps through the state two phases on: make it at mid-slot 13,
+    // break the old state at 14, make the next phase's at 15 and break the state in between at
+    // mid-slot 0.
     logic [1:0] phase;
     logic [3:0] slot;
     logic       turn_90;
