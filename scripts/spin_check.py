@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Judge the spin bench: bias switch overlaps, gaps and plate current over every tick after reset."""
+"""Judge the spin bench: bias switch overlaps, gaps, plate current and plate settling after reset."""
 import math
 import os
 import sys
@@ -8,9 +8,10 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(clk)", "v(rst_n)", "v(vdda)", "v(hb1)", "v(hb2)", "v(hb3)", "v(hb4)",
-           "v(xspin.src)", "i(vsa)", "i(vsb)", "i(vsc)", "i(vsd)")
+           "v(xspin.src)", "i(vsa)", "i(vsb)", "i(vsc)", "i(vsd)", "v(pa)", "v(pb)", "v(pc)", "v(pd)")
 GATES = ("v(hb1)", "v(hb2)", "v(hb3)", "v(hb4)")
 CONTACTS = ("i(vsa)", "i(vsb)", "i(vsc)", "i(vsd)")
+PLATE = ("v(pa)", "v(pb)", "v(pc)", "v(pd)")
 
 # bias switches at each contact, source side then sink side (b1 drives A to C, b2 C to A, ...)
 CONTACT_SWITCHES = {"A": (0, 1), "B": (2, 3), "C": (1, 0), "D": (3, 2)}
@@ -23,6 +24,12 @@ TOLERANCE = 0.10
 MAY_CONDUCT_V = 0.4
 CONDUCTS_FRACTION = 0.5
 
+# The plate must have settled to 0.1% of its 0.66 V drop when the read switches close at slot 1;
+# its drift over the last 200 ns before that edge stands for what is left.
+READ_CLOSE_SLOT = 1
+DRIFT_WINDOW = 200e-9
+DRIFT_LIMIT = 0.66e-3
+
 # The reset synchroniser lets the third rising clock edge after rst_n rises start tick 1.
 FIRST_TICK_EDGE = 2
 TICKS_PER_PERIOD = 64
@@ -30,7 +37,7 @@ TICKS_PER_PERIOD = 64
 MIN_TICKS = TICKS_PER_PERIOD + 2
 
 
-DIGITS = {"plate_current_min_ua": 2, "plate_current_max_ua": 2, "source_min_v": 4}
+DIGITS = {"plate_current_min_ua": 2, "plate_current_max_ua": 2, "source_min_v": 4, "plate_drift_uv": 1}
 
 
 class BenchError(Exception):
@@ -145,6 +152,13 @@ def judge(waves):
     deviation = np.abs(means / PLATE_CURRENT - 1)
     worst = int(np.argmax(deviation))
 
+    # plate drift just before each read-close edge
+    closing = ticks[:-1][(numbers % 16 == READ_CLOSE_SLOT) & (ticks[:-1] - DRIFT_WINDOW >= t[0])]
+    if len(closing) == 0:
+        raise BenchError("no read-close edge in the run")
+    drift = np.max([np.abs(np.interp(closing, t, waves[name]) - np.interp(closing - DRIFT_WINDOW, t, waves[name]))
+                    for name in PLATE], axis=0)
+
     figures = {
         "ticks_judged": count,
         "overlap_ticks": int(np.count_nonzero(overlapping)),
@@ -153,6 +167,7 @@ def judge(waves):
         "plate_current_max_ua": means.max() * 1e6,
         "worst_tick": int(numbers[worst // 2]),
         "source_min_v": waves["v(xspin.src)"][window].min(),
+        "plate_drift_uv": drift.max() * 1e6,
     }
     notes = [f"worst plate current {means[worst] * 1e6:.2f} uA in the {('first', 'second')[worst % 2]} half "
              f"of tick {figures['worst_tick']}, from {halves[worst] * 1e6:.4f} us"]
@@ -170,6 +185,9 @@ def judge(waves):
         failures.append(f"a contact has both bias switches on in {figures['overlap_ticks']} ticks")
     if figures["gap_ticks"]:
         failures.append(f"no bias switch is on for part of {figures['gap_ticks']} ticks")
+    if drift.max() > DRIFT_LIMIT:
+        failures.append(f"the plate still moves by {drift.max() * 1e6:.1f} uV in the last "
+                        f"{DRIFT_WINDOW * 1e9:.0f} ns before a read-close edge")
     if deviation[worst] > TOLERANCE:
         failures.append(f"plate current {means[worst] * 1e6:.2f} uA in tick {figures['worst_tick']} "
                         f"is outside 200 uA +- {TOLERANCE:.0%}")

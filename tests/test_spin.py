@@ -43,7 +43,7 @@ def bias_break_first(tick):
     return bias_new(tick)
 
 
-def waves(bias=bias_new, current=lambda tick, half: 200e-6, ticks=72):
+def waves(bias=bias_new, current=lambda tick, half: 200e-6, ticks=72, drift=0.0):
     """Columns of a run: clock, reset, gates with 5 ns edges a few ns after the falling clock edge."""
     t = np.arange(0, TICK_1 + ticks * TICK, STEP)
     cycles = (t - FIRST_EDGE) / TICK
@@ -62,10 +62,16 @@ def waves(bias=bias_new, current=lambda tick, half: 200e-6, ticks=72):
             gates[state, k] = 3.3
     plate = np.array([current(tick[k] % 64, int(late[k])) if t[k] >= TICK_1 else 200e-6 for k in range(len(t))])
 
+    # contact B creeps by the given drift over the 200 ns before tick 33's read-close edge
+    close_33 = TICK_1 + 32 * TICK
+    creep = drift * np.clip((t - close_33 + 200e-9) / 200e-9, 0, 1)
+
     return {"time": t, "v(clk)": clock, "v(rst_n)": reset, "v(vdda)": np.full_like(t, 3.3),
             "v(hb1)": gates[0], "v(hb2)": gates[1], "v(hb3)": gates[2], "v(hb4)": gates[3],
             "v(xspin.src)": np.full_like(t, 0.7),
-            "i(vsa)": -plate, "i(vsb)": np.zeros_like(t), "i(vsc)": plate, "i(vsd)": np.zeros_like(t)}
+            "i(vsa)": -plate, "i(vsb)": np.zeros_like(t), "i(vsc)": plate, "i(vsd)": np.zeros_like(t),
+            "v(pa)": np.full_like(t, 0.69), "v(pb)": 0.36 + creep, "v(pc)": np.full_like(t, 0.03),
+            "v(pd)": np.full_like(t, 0.36)}
 
 
 def write(path, columns, garble=None):
@@ -88,6 +94,7 @@ def test_good_run():
     assert figures["ticks_judged"] >= spin_check.MIN_TICKS
     assert figures["plate_current_min_ua"] == pytest.approx(200.0, abs=0.5)
     assert figures["plate_current_max_ua"] == pytest.approx(200.0, abs=0.5)
+    assert figures["plate_drift_uv"] == pytest.approx(0.0, abs=0.1)
 
 
 @pytest.mark.parametrize("amps", [100e-6, 400e-6, 178e-6, 222e-6])
@@ -129,6 +136,13 @@ def test_worst_tick_in_both_orders(first, second, worst):
     assert figures["worst_tick"] == worst
     assert figures["plate_current_min_ua"] == pytest.approx(min(first, second) * 1e6, rel=0.01)
     assert figures["plate_current_max_ua"] == pytest.approx(max(first, second) * 1e6, rel=0.01)
+
+
+@pytest.mark.parametrize("drift, fails", [(0.3e-3, False), (-0.3e-3, False), (1.0e-3, True), (-1.0e-3, True)])
+def test_plate_drift_before_read_close(drift, fails):
+    figures, _, failures = spin_check.judge(waves(drift=drift))
+    assert figures["plate_drift_uv"] == pytest.approx(abs(drift) * 1e6, rel=0.05)
+    assert bool(failures) == fails
 
 
 def test_short_run_fails():

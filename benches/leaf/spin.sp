@@ -51,7 +51,7 @@ cinn inn ginn 40p
 vginp ginp 0 1.3
 vginn ginn 0 1.3
 
-.save v(clk) v(rst_n) v(vdda) v(hb1) v(hb2) v(hb3) v(hb4) v(xspin.src) i(vsa) i(vsb) i(vsc) i(vsd)
+.save v(clk) v(rst_n) v(vdda) v(hb1) v(hb2) v(hb3) v(hb4) v(xspin.src) i(vsa) i(vsb) i(vsc) i(vsd) v(pa) v(pb) v(pc) v(pd)
 .options method=gear reltol=1e-4
 .control
 * The third clock edge after rst_n rises starts tick 1 at 24.44 us; 145 us holds one spin
@@ -59,6 +59,6 @@ vginn ginn 0 1.3
 tran 50n 145u 0 200n
 set wr_singlescale
 set wr_vecnames
-wrdata spin.dat v(clk) v(rst_n) v(vdda) v(hb1) v(hb2) v(hb3) v(hb4) v(xspin.src) i(vsa) i(vsb) i(vsc) i(vsd)
+wrdata spin.dat v(clk) v(rst_n) v(vdda) v(hb1) v(hb2) v(hb3) v(hb4) v(xspin.src) i(vsa) i(vsb) i(vsc) i(vsd) v(pa) v(pb) v(pc) v(pd)
 .endc
 .end

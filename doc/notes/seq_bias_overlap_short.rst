@@ -21,15 +21,19 @@ at slot 1 at every boundary, as before, and open at slot 15 before a 90-degree
 boundary and at slot 13 before a 180-degree one. The ``spin`` bench
 (``benches/leaf/spin.sp`` with ``scripts/spin_check.py``) fails on any instant
 where a contact has both bias switches on, on any instant where no bias switch
-is on, and on any half tick whose mean plate current leaves 200 uA +- 10%.
+is on, on any half tick whose mean plate current leaves 200 uA +- 10%, and
+when a contact still moves by more than 0.66 mV (0.1% of the plate's drop) in
+the last 200 ns before a read-close edge.
 
 With the first cut's timing the ``spin`` bench fails as it should (schematic,
 tt): contacts A and C, then B and D, have both switches on for a whole tick,
 the source node falls to 13.4 mV and the plate current to 0 uA. With the fix it
 reads no overlap and no gap, the source node stays above 0.34 V, and the half
 tick means of the plate current lie within 200.56 to 203.28 uA at tt, 199.10 to
-201.77 at ss_cold and 201.81 to 204.60 at ff_cold (schematic,
-``signoff sim signoff/lacspin.toml spin --samples 0``).
+201.77 at ss_cold and 201.81 to 204.60 at ff_cold. The contacts move by at
+most 6.0 uV (tt), 11.4 uV (ss_hot) and 4.1 uV (ss_cold, ff_cold) in the last
+200 ns before the read switches close, so half a tick is ample for the plate
+(schematic, ``signoff sim signoff/lacspin.toml spin --samples 0``).
 
 We considered steps half a tick apart at 180 degrees, which would need bias
 switches on both clock edges. With one register on one edge for each output,
