@@ -40,22 +40,22 @@ switches on both clock edges. With one register on one edge for each output,
 no assignment of edges lets all four steps alternate, so the steps stay one
 tick apart.
 
-Edges in one spin period, in ticks from the start of P1 (t.5 is the falling
-edge in the middle of tick t; an edge before 0 belongs to the previous period):
+The edges below are in ticks from the start of P1, where t.5 is the falling
+edge in the middle of tick t. The pattern repeats every 64 ticks.
 
 =======  ================  ================  ==================================
 output   on at             off at            use
 =======  ================  ================  ==================================
-b1       -0.5, 45.5        14.5, 48.5        P1's bias, and between P3 and P4
+b1       45.5, 63.5        14.5, 48.5        P1's bias, and between P3 and P4
 b2       15.5              32.5              P2's bias
 b3       13.5, 31.5        16.5, 46.5        between P1 and P2, and P3's bias
-b4       47.5              0.5 (next)        P4's bias
+b4       47.5              0.5               P4's bias
 r1       1                 13                P1 read
 r2       17                31                P2 read
 r3       33                45                P3 read
 r4       49                63                P4 read
 c        1                 33                high in P1 and P2
-q        49 (previous)     17                high in P4 and P1
+q        49                17                high in P4 and P1
 c2       1, 33             17, 49            high in P1 and P3
 fa, fb   fa = c, fb = not c once the loop is closed, both low while settling
 tie      high in reset and settle, low from tick 63 of the second period
@@ -64,6 +64,9 @@ en       changes at tick 1 (P1 read close)
 
 The blanked fraction D of a 25 us phase is 2/16 (3.1 us) at the 90-degree
 boundaries and 4/16 (6.25 us) at the 180-degree ones, against 3/16 at every
-boundary before. The settle release keeps its ticks: the ties open on the
-tick-63 edge, the feedback chopper closes at tick 0 in P4's state, and every
-chopper moves to P1 at tick 1.
+boundary before. The noise that the hold adds goes with the mean of D squared
+over the four boundaries, which equals that of 3.16 ticks at every boundary, so
+the plate's held term rises from about 19 to about 20 nV/rtHz at 25 C
+(estimated from 2 kT/C T D^2, not simulated). The settle release keeps its
+ticks: the ties open on the tick-63 edge, the feedback chopper closes at tick 0
+in P4's state, and every chopper moves to P1 at tick 1.
