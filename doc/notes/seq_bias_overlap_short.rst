@@ -35,6 +35,16 @@ most 6.0 uV (tt), 11.4 uV (ss_hot) and 4.1 uV (ss_cold, ff_cold) in the last
 200 ns before the read switches close, so half a tick is ample for the plate
 (schematic, ``signoff sim signoff/lacspin.toml spin --samples 0``).
 
+The short also bent the whole-channel tone gain. The bench's Hall reference
+v(hall) follows the plate current, so it fell to zero for the two shorted ticks
+of each period, and its 1 kHz amplitude read 684 uV instead of 706 uV. In two
+``channel`` runs at tt on the same control drivers (schematic), the first cut's
+timing and the fix give the same loop-off output tone, 694.5 mV, but
+``tone_gain_db`` reads 60.35 dB with the first and 60.07 dB with the second.
+The first cut's figure was 0.28 dB high. Suppression reads 58.4 and 55.6 dB,
+since the loop-on ripple rises from 0.12 to 0.15 mV and the loop-off ripple
+falls from 102 to 97 mV.
+
 We considered steps half a tick apart at 180 degrees, which would need bias
 switches on both clock edges. With one register on one edge for each output,
 no assignment of edges lets all four steps alternate, so the steps stay one
