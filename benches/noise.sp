@@ -4,8 +4,9 @@ noise: held .noise sweep for the chopped input-referred noise estimate, P1 held,
 .include lib/held_p1.spice
 .include ../spice/lacspin_core.spice
 
-* spinning and blanking; the read switches are on for slots 1 to 13 of each 16-tick phase
-.csparam blanked_fraction = {3/16}
+* spinning and blanking; the held sample grows with the blanked fraction squared, so the fraction
+* here is the rms of 2 ticks at the 90-degree boundaries and 4 at the 180-degree ones, of 16
+.csparam blanked_fraction = {sqrt((2*2 + 4*4)/2)/16}
 .csparam phase_time = 25u
 .csparam spin_frequency = 10k
 .csparam signal_frequency = 1k
