@@ -34,11 +34,16 @@ build/rtl/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
 
 # stage1 drawn by the kit's Magic generators, GDS in build/layout
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout: build/layout/stage1.gds
+layout: build/layout/stage1.gds build/extracted/stage1_merged.spice
 
 build/layout/stage1.gds: layout/stage1.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl >build/layout.log 2>&1
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic's extraction with the parallel fingers of each transistor merged, for the simulations
+build/extracted/stage1_merged.spice: build/layout/stage1.gds build/netlist/stage1.spice
+	signoff extract -D merged_stage1= signoff/stage1.toml stage1 >build/layout_extract.log 2>&1
+	$(PYTHON) layout/merge_fingers.py build/extracted/stage1.spice $@
 
 layout-png: build/layout/stage1.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/stage1_layout.png 1000
