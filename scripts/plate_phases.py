@@ -10,6 +10,8 @@ import os
 import re
 import sys
 
+from figures import BenchError, read_figures
+
 # carriers by phase P1..P4
 CARRIERS = {
     "mean": (1, 1, 1, 1),
@@ -23,20 +25,7 @@ C2_RANGE_UV = (40.0, 75.0)
 OTHER_FRACTION = 0.1
 HALL_SPREAD = 0.5
 
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
-
-class BenchError(Exception):
-    pass
-
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            figures[match[1]] = match[2]
-    return figures
 
 
 def phase_values(figures, prefix):

@@ -11,22 +11,10 @@ import pathlib
 import re
 import sys
 
+from figures import BenchError, read_figures
+
 PATHS = ("error_i_pa", "error_q_pa")
-LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 SAMPLE = re.compile(r"_sample_(\d+)$")
-
-
-class BenchError(Exception):
-    pass
-
-
-def read_figures(text):
-    figures = {}
-    for line in text.splitlines():
-        match = LINE.match(line)
-        if match:
-            figures[match[1]] = match[2]
-    return figures
 
 
 def sample_errors(text, prefix=""):
