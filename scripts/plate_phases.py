@@ -7,7 +7,6 @@ does not follow c2 or the Hall sign does not follow c.
 """
 import math
 import os
-import re
 import sys
 
 from figures import BenchError, read_figures
