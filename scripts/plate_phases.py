@@ -9,7 +9,8 @@ import math
 import os
 import sys
 
-from figures import BenchError, read_figures
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from figures import BenchError, read_figures  # noqa: E402
 
 # carriers by phase P1..P4
 CARRIERS = {

@@ -7,11 +7,13 @@ when a sample is missing, unreadable or failed, or when the worse spread exceeds
 """
 import argparse
 import math
+import os
 import pathlib
 import re
 import sys
 
-from figures import BenchError, read_figures
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from figures import BenchError, read_figures  # noqa: E402
 
 PATHS = ("error_i_pa", "error_q_pa")
 SAMPLE = re.compile(r"_sample_(\d+)$")
