@@ -4,10 +4,13 @@ Blocks and ports
 Every leaf runs on ``vdda`` (3.3 V, 3.0 to 3.6 V) and ``vss``. Each leaf takes its
 reference current at pin ``ib``: the ``bias`` block sinks that current out of the
 pin, and the leaf takes it into a diode-connected PMOS to ``vdda`` and mirrors it
-from there. ``vcm`` is the 1.3 V common-mode line from ``bias``.
+from there. ``vcm`` is the common-mode line from ``bias``, 0.394 of vdda (1.30 V
+at 3.3 V).
 
-Switch controls are 3.3 V levels from the kit's ``sg13g2_LevelUp`` (high = 3.3 V).
-A control named ``xn`` is the complement of ``x``, from its own level shifter.
+Switch controls are 3.3 V levels from the kit's ``sg13g2_LevelUp`` (high = 3.3 V),
+one for each of the sequencer's 15 outputs, each behind a kit buffer. A control
+named ``xn`` is the complement of ``x``, made at 3.3 V by an ``inv_hv`` leaf
+after the level shifter. The integrators' reset is ``enn``.
 
 Carriers and phases
 -------------------
@@ -31,13 +34,13 @@ Leaf ports
 port        use
 ==========  =========================================================
 iref        10 uA from the bench into the pin
-vcm         1.3 V line (drives gates and the settle ties only)
+vcm         0.394 vdda from two like rhigh resistors, buffered (gates and settle ties only)
 ib_spin     sinks 10 uA from ``spin``
 ib_s1       sinks 10 uA from ``stage1``
 ib_s2       sinks 10 uA from ``stage2``
 ib_sense    sinks 5 uA from ``rrl_sense``
 ib_int_*    sink 5 uA from each ``rrl_int``
-ib_gm_*     sink 5 uA from each ``rrl_gm``
+ib_gm_*     sink 5 uA for each feedback transconductor in ``stage1``
 ==========  =========================================================
 
 ``spin``: vdda vss ib plate_a plate_b plate_c plate_d inp inn b1 b2 b3 b4 r1 r2 r3 r4
@@ -79,17 +82,31 @@ cmo, cmi  CMFB output and the output-side sources' gates; joined one level up
 ``cm`` is the output common mode from the sense resistors and ``cmin`` the CMFB
 pair's input; ``lacspin_core`` joins them, and ``loop_cm2`` breaks the loop there.
 
-``rrl_sense``: vdda vss ib vcm inp inn c cn q qn iip iin iqp iqn
+``rrl_sense``: vdda vss ib vip vin vqp vqn inp inn c cn q qn iip iin iqp iqn
+cmio cmii cmqo cmqi
 
-========  ====================================================================
-port      use
-========  ====================================================================
-inp, inn  amplifier outputs (VCM +- 0.9 V each)
-iip/iin   in-phase current, chopped by c, into ``rrl_int`` (in-phase)
-iqp/iqn   quadrature current, chopped by q, into ``rrl_int`` (quadrature)
-========  ====================================================================
+==========  ==================================================================
+port        use
+==========  ==================================================================
+vip..vqn    both integrators' outputs, for the common-mode trim's reference
+inp, inn    amplifier outputs (VCM +- 0.9 V each)
+iip/iin     in-phase current, chopped by c, into ``rrl_int`` (in-phase)
+iqp/iqn     quadrature current, chopped by q, into ``rrl_int`` (quadrature)
+cmio/cmii   in-phase trim amplifier's output and the sense sinks' gates
+cmqo/cmqi   the same for the quadrature path
+==========  ==================================================================
 
-``rrl_int``: vdda vss ib vcm inp inn outp outn rst
+Each path's trim amplifier compares its integrator's input common mode with its
+output common mode through gates only, and sets the sense sinks ahead of the
+choppers. Nothing else touches the integrator inputs.
+
+``rrl_int``: vdda vss ib vcm inp inn outp outn rst cip cin cmo cmi
+
+``cip``/``cin`` are the C_int plates on the output side and ``cmo``/``cmi`` the
+CMFB join; ``lacspin_analog`` joins each pair, and ``loop_int`` and
+``loop_int_cm`` break them.
+
+``inv_hv``: vdda vss in out (3.3 V inverter for the complement controls)
 
 Sign conventions
 ----------------
@@ -106,6 +123,8 @@ Joins above the leaves
 
 ``lacspin_analog`` brings out the feedback input (fbp, fbn), both CMFB joins
 (cm1o/cm1i, cm2o/cm2i) and the feedback transconductors' inputs (gip/gin,
-gqp/gqn) beside the integrator outputs (vip/vin, vqp/vqn), and the quadrature
-integrator's reset apart from the in-phase one. ``lacspin_core`` closes every
-join; the loop benches break one at a time.
+gqp/gqn) beside the integrator outputs (vip/vin, vqp/vqn), and each
+integrator's reset. ``lacspin_core`` closes every join and resets both
+integrators with ``enn``; the loop benches break one join at a time. The trim
+and C_int joins of the ripple loop's leaves are closed inside
+``lacspin_analog``.
