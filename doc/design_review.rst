@@ -3,10 +3,14 @@ Design review
 
 The plan was reviewed before any design work, and the review's findings were
 fixed in the plan. A second reading of the plan raised three more cases (S1 to
-S3 below), and the first whole-channel runs found one more (T1). This table records each case, what was built for it, and the run
-that covers it. "tt" runs are at the typical corner on schematics with wire
-load estimates; nothing here is extracted yet. A case whose run is not built
-yet says so and is listed in ``signoff/pending``.
+S3 below), the first whole-channel runs found two more (T1, T2), the review of
+the first landing found nine (F1 to F9), and drawing and closing the corners
+found the rest (P1, X1, X2). This table records each case, what was built for
+it, and the run that covers it. Unless a row says otherwise, figures come from
+the sign-off run of the current design (``signoff run signoff/lacspin.toml``),
+with ``stage1`` extracted from its layout and the other blocks schematics with
+wire-load estimates. A case whose run is not built yet says so and is listed
+in ``signoff/pending``.
 
 Severity: high breaks a binding row; medium costs margin or hides a fault;
 low is cosmetic or bench-only.
@@ -24,12 +28,12 @@ low is cosmetic or bench-only.
      - Choppers flipping while the input capacitors float lose 1.4 to 2.7 dB of tone.
      - high
      - Every chopper changes on the read-close edge; the feedback stays closed through blanking (``lacspin_seq``).
-     - ``channel`` tone gain 60.31 to 60.36 dB at the four corners; plot ``doc/plots/blanking.png``
+     - ``channel`` tone gain 59.90 to 60.01 dB at the four corners; plot ``doc/plots/blanking.png``
    * - O2
      - A slow closed loop gives held benches the wrong loop sign.
      - high
      - Closed-loop bandwidth 43 kHz at tt (``gain``); each path senses with its own carrier.
-     - ``loop_rrl`` (both paths negative feedback, 88 deg at tt)
+     - ``loop_rrl`` (both paths negative feedback, 88.5 to 88.8 deg at the four corners)
    * - O3
      - A plate coefficient on the arm's own voltage gives the remainder the pattern q.
      - high
@@ -39,7 +43,7 @@ low is cosmetic or bench-only.
      - Noise summed at the gate hides the noise gain and the sinks' 1/f.
      - medium
      - Pair gate 4.75 pF a side (under Cin/8); sinks and sources sized for 1/f.
-     - ``noise`` device listing grouped by ``scripts/noise_groups.py``: 21.5 nV/rtHz at tt, pair 1/f 17 nV/rtHz; row pending
+     - ``noise`` log: the pair is 7.4 of the 10.6 nV/rtHz chopped estimate at tt (hand run, schematic)
    * - L1
      - Held benches with the loop running turn it into a DC servo.
      - high
@@ -59,7 +63,7 @@ low is cosmetic or bench-only.
      - Loop unity gain an RC product falls at ss_cold.
      - medium
      - Sense gm from a weak-inversion pair, bias tracking the input pair's.
-     - ``loop_rrl`` unity gain 603 Hz (ss_hot), 859 Hz (tt), 1229 Hz (ff_cold); ss_cold finds no crossing (pending)
+     - ``loop_rrl`` unity gain 602 Hz (ss_hot), 793 Hz (ss_cold), 859 Hz (tt), 1228 Hz (ff_cold), hand runs on the schematic; ``settling`` 9.0 to 20.0 periods
    * - L5
      - A loop-off reference with the integrators merely reset still injects their offset.
      - medium
@@ -74,12 +78,12 @@ low is cosmetic or bench-only.
      - The quadrature injection timed differently from the plate remainder.
      - medium
      - The c2 chopper changes on the read-close edge like every chopper.
-     - ``channel`` suppression 57.3 to 58.1 dB at tt, ss_hot and ff_cold; ss_cold pending
+     - ``channel`` suppression 45.3 to 51.9 dB at the four corners
    * - B3
      - No row loads the in-phase path without mismatch.
      - medium
      - ``suppression_mismatch`` and ``settling_mismatch`` run the bench on three seeds.
-     - settling 9 to 12 periods; suppression 6.0 to 10.5 dB, pending
+     - ``suppression_mismatch`` 43.8 to 68.6 dB, ``settling_mismatch`` 15.0 to 16.0 periods
    * - B4
      - Settle mode formed an unchecked loop.
      - high
@@ -89,12 +93,12 @@ low is cosmetic or bench-only.
      - The noise budget was set at 27 C.
      - medium
      - The noise row runs at every corner.
-     - ``noise``: 21.5 (tt), 26.6 (ss_hot), 18.7 (ss_cold), 18.2 (ff_cold) nV/rtHz; row pending
+     - ``noise``: 10.8 (tt), 14.3 (ss_hot), 9.0 (ss_cold), 8.8 (ff_cold) nV/rtHz
    * - R1
      - Opening the feedback while blanked integrates branch mismatch on the Miller capacitor.
      - high
      - The loop stays closed through blanking with every chopper in its old phase.
-     - plot ``doc/plots/blanking.png``; mismatch seed not run yet (pending)
+     - plot ``doc/plots/blanking.png``; the three mismatch seeds of ``channel`` (tone and suppression met)
    * - R2
      - Loop sized at the hot minimum of gm1.
      - medium
@@ -109,12 +113,12 @@ low is cosmetic or bench-only.
      - The release stores the Hall signal of that instant.
      - medium
      - The loop-on run releases at the tone's peak; the in-phase path cancels the sample.
-     - ``channel`` settle_periods 14.0 (tt), 19.0 (ss_hot), 9.0 (ff_cold); the per-period ripple peaks at 0.66 V just after release at tt
+     - ``channel`` settle_periods 15.0 (tt), 20.0 (ss_hot), 15.0 (ss_cold), 9.0 (ff_cold)
    * - R5
      - The loop-off reference clips on mismatch seeds.
      - high
      - Output-side sources chopped by a second demodulator; the bench omits the suppression figure when the loop-off output clips.
-     - loop-off peak 0.81 V at tt; mismatch seeds 0.91 to 1.06 V, none clipped (``channel`` logs); suppression_mismatch pending
+     - loop-off peak 0.81 V at tt in the first landing; ``suppression_mismatch`` met on three seeds, none clipped
    * - S1
      - A start-up sample dominates the loop-off ripple, so the ratio passes while the plate's ripple is barely reduced.
      - high
@@ -124,20 +128,79 @@ low is cosmetic or bench-only.
      - After a long time with ``rrl_en`` low the loop lacks range when enabled.
      - high
      - A rising ``rrl_en`` restarts the whole settle sequence; the pseudo-resistors now sit across Cfb, so the input nodes no longer charge towards minus the offset while the loop is off.
-     - sequencer checked in a throwaway Icarus bench (the committed bench is pending); the preset-charge run is pending
+     - sequencer checked in a throwaway Icarus bench (the committed bench is pending); preset-charge run: see X2
    * - S3
      - The residual row varies only the offset the loop removes.
      - high
-     - Not built: the residual bench will run a DC mismatch bench of ``rrl_sense`` with ``rrl_int`` and feed their error current to the model.
+     - Half built: ``sense_error`` and ``sense_chop`` give the error current after the sense chopper over 30 seeds (see F2); the model is not built.
      - pending (residual bench and model)
    * - T1
      - Read switches opening on the bias make edge pass the plate's step to the input capacitors at the 90-degree rotations: 2.3 V jumps at the output, 0.53 V of quadrature ripple, loop-off output clipped.
      - high
-     - Read switches open at tick 14, one tick before the make (``lacspin_seq``); note ``doc/notes/seq_read_open_hazard.rst``.
-     - loop-off ``channel`` run at tt: no jump, 0.81 V peak, not clipped
+     - Read switches open before the first bias change, now half a tick before it (slot 15 at 90 degrees, 13 at 180); note ``doc/notes/seq_read_open_hazard.rst``.
+     - ``channel`` loop-off runs at the four corners, none clipped
    * - T2
      - At the 180-degree rotations (P1 to P2, P3 to P4) the make-before-break overlap closes a contact's source and ground switches together, shorting the plate source for one tick.
      - medium
-     - None yet: the read switches are open during that tick and the channel's figures hold; the overlap rule needs a fix that keeps the source from saturating.
-     - ``spin`` transient in the first-cut runs (source node at 13 mV during the tick); pending
-
+     - As F1.
+     - As F1.
+   * - F1
+     - At the 180-degree rotations the make-before-break overlap shorted the plate source for a tick (13 mV) and dropped the bench's Hall reference, so the tone gain read 0.28 dB high.
+     - high
+     - The bias steps through the state in between (P3's between P1 and P2, P1's between P3 and P4), one tick a step, making before breaking, on the falling clock edge; read switches close at slot 1 at every boundary.
+     - ``spin`` bench at the four corners (hand runs, schematic): no overlap or gap, plate current 199.1 to 204.6 uA; the first cut's timing fails it (4 overlap ticks, 0 uA); note ``doc/notes/seq_bias_overlap_short.rst``
+   * - F2
+     - DC current after the sense chopper (the integrator's input hold, 0.2 to 0.3 nA) set the loop's residual: 6 to 10.5 dB on the mismatch seeds.
+     - high
+     - The integrator's input hold is gone; each path's trim amplifier compares its integrator's input and output common mode through gates and trims the sense sinks ahead of the choppers; larger integrator pair and sinks.
+     - ``make sense-error`` (hand run, schematic): 2.9 and 3.4 pA DC, 5.2 and 6.0 pA with the choppers running, 3 sigma over 30 seeds at tt and ss_hot, against 17 pA; ``suppression_mismatch`` 43.8 to 68.6 dB
+   * - F3
+     - The loop equation reads four times low, so a larger sense gm would overshoot the loop's band.
+     - medium
+     - Loop sized from ``loop_rrl``: 9.5 nS, 2.2 uS and 20 pF kept, as they meet the band at every corner.
+     - ``loop_rrl`` 602 to 1228 Hz, 88.5 deg or more; ``range_leaf`` 2.8 to 3.5 uA of range over the integrators' swing (hand runs, schematic)
+   * - F4
+     - The held noise figure counted the 1/f that spinning removes (21.5 nV/rtHz at tt).
+     - high
+     - ``noise`` folds the groups ahead of the demodulators from k x 10 kHz +- 1 kHz (k odd to 15, the rest as white) and takes the others at 1 kHz (``scripts/noise_estimate.py``); groups go by ports and nets.
+     - ``noise`` 8.8 to 14.3 nV/rtHz at the four corners; ``tests/test_noise_estimate.py``, ``tests/test_noise_groups.py``
+   * - F5
+     - Each read-open edge holds the plate's and read switches' kT/C for the blanked time.
+     - medium
+     - Blanking is 2 ticks at 90-degree boundaries and 4 at 180-degree ones (bias steps on the falling edge); the read switches' share of 2 kT/C T D^2 is in ``vn_nv`` with D the rms blanked fraction, the plate's share in the log.
+     - ``noise`` log; note ``doc/notes/noise_chopped_estimate.rst``
+   * - F6
+     - Without the integrator's input hold its benches lost their operating point, and the new common-mode loop had no bench.
+     - high
+     - ``loop_int`` and ``loop_int_cm`` drive the integrator through ``rrl_sense``, load it with stage1's feedback transconductors and bias it from ``bias``; loops break at leaf ports (C_int and CMFB joins), the trim loop with the integrators running and in reset.
+     - ``pm_int`` 80.9 to 83.0 deg, ``pm_int_cm`` 75.1 to 82.6 deg at the four corners
+   * - F7
+     - The channel bench was too slow to sign off reliably (26 plus 7 minutes of CPU at tt).
+     - high
+     - Square clock whose corners are temporary breakpoints, complements made at 3.3 V, loop-on run ending ten periods after the latest judgeable settling, reltol 3e-4 and a 1 us largest step.
+     - channel CPU per corner in the README: 897 plus 238 s at tt, 0.56 of the first cut; the third is not reached (pending); note ``doc/notes/channel_cpu_time.rst``
+   * - F8
+     - Extraction renames devices that scripts pick by name.
+     - high
+     - Noise groups, the planted fault and the loop breaks go by ports and nets; ``gm_i_crossed`` crosses gip/gin at stage1's ports.
+     - ``noise`` on the extracted stage1; ``gm_i_crossed`` caught at the four corners; ``tests/test_noise_groups.py`` with a renamed stage1
+   * - F9
+     - The quadrature path did not cancel at ss_cold because VCM rested on one rhigh resistor (1.98 V).
+     - high
+     - VCM is 0.394 of vdda from two like rhigh resistors with a PMOS follower: 1.18 to 1.42 V over every corner and supply.
+     - ``bias_leaf`` (hand runs); ``suppression`` 51.9 dB and ``settling`` 15.0 periods at ss_cold; ``pm_rrl`` 88.8 deg there; note ``doc/notes/bias_vcm_corner.rst``
+   * - P1
+     - After a netlist reorder Newton found a second operating point of the plate model, near -500 V, where the A-B arm's resistance vanishes (gain read -36.9 dB).
+     - medium
+     - The arm's mean potential is clamped to -1 to 2 V in the bench model (``benches/lib/plate.spice``); ``gain`` and ``noise`` also give a ``.nodeset``.
+     - ``gain`` and ``noise`` at the four corners
+   * - X1
+     - In the first layout the gate nodes ran beside the Cfb plates (13.6 fF against Cfb's 40 fF); gain 57.2 dB on the extracted netlist.
+     - high
+     - Gate nets take the tracks nearest each row, with supplies and bias nets between them and the signal nets; g1 to k1 is 2.3 fF.
+     - ``gain`` on the extracted stage1: 59.49 to 59.59 dB; note ``doc/notes/stage1_gate_coupling.rst``
+   * - X2
+     - A layout slip, two units of the input pair with their drains crossed.
+     - medium
+     - Planted layout fault ``tests/faults/stage1_pair_crossed.patch``.
+     - ``signoff run signoff/stage1.toml``: LVS catches it
