@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq channel leaf sense-error plots test clean
+.PHONY: all setup netlists seq channel leaf sense-error plots test clean preset-charge crossings
 
 all: netlists seq
 
@@ -67,3 +67,11 @@ test: all
 
 clean:
 	rm -rf build
+
+# loop-on run from the charge of a long-disabled loop, at tt; too long for CI
+preset-charge: all
+	$(PYTHON) scripts/channel.py --mode preset --corner $(CORNER) --minutes 60
+
+# each block's shortest benches at the corner crossings, one at a time; writes doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py

@@ -11,6 +11,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
@@ -23,6 +25,10 @@ import measure  # noqa: E402
 # after the release at 221 us and then its 10 measured periods.
 RUNS = {"on": {"rrl_en": 1, "tstop": "5.03m", "release_deg": 90},
         "off": {"rrl_en": 0, "tstop": "1.3m", "release_deg": 0}}
+# The preset-charge run is the loop-on run started from the charge of a long-disabled loop.
+PRESET_RUNS = {"preset": {"rrl_en": 1, "tstop": "5.03m", "release_deg": 90}}
+PRESET_DATA = "preset.dat"
+PRESET_VECTORS = ("gate_diff", "gate_cm", "tie", "enable", "int_i", "int_q")
 TOKENS = ("@HEADER@", "@RRL_EN@", "@TSTOP@", "@OUT@")
 DATA = "channel.dat"
 FLOOR = 5e-3
@@ -74,7 +80,7 @@ def spiceinit(root):
     return "\n".join(lines + ["set num_threads=1"]) + "\n"
 
 
-def prepare(root, template, folder):
+def prepare(root, template, folder, runs=RUNS):
     text = template.read_text()
     missing = [token for token in TOKENS if token not in text]
     if missing:
@@ -83,10 +89,10 @@ def prepare(root, template, folder):
     vvp = root / "build/rtl/lacspin_seq_cosim.vvp"
     if "lacspin_seq_cosim.vvp" in text and not vvp.is_file():
         raise BenchError(f"{vvp} is missing: build it with make seq")
-    for name, run in RUNS.items():
+    for name, run in runs.items():
         where = folder / name
         where.mkdir(parents=True, exist_ok=True)
-        for stale in (DATA, "ngspice.log"):
+        for stale in (DATA, PRESET_DATA, "ngspice.log"):
             (where / stale).unlink(missing_ok=True)
         deck = (text.replace("@HEADER@", include).replace("@RRL_EN@", str(run["rrl_en"]))
                 .replace("@TSTOP@", run["tstop"]).replace("@OUT@", DATA).replace("@ROOT@", str(root.resolve()))
@@ -98,10 +104,10 @@ def prepare(root, template, folder):
             shutil.copyfile(vvp, where / vvp.name)
 
 
-def simulate(folder, ngspice, minutes, log):
+def simulate(folder, ngspice, minutes, log, runs=RUNS):
     """One ngspice run after the other, so that a bench holds one core; the time limit covers both."""
     started, failures = time.monotonic(), []
-    for name in RUNS:
+    for name in runs:
         left = minutes * 60 - (time.monotonic() - started)
         if left <= 0:
             failures.append(f"{name}: not started, the {minutes} minutes were used up")
@@ -192,10 +198,72 @@ def figures(folder, floor, log):
             "settle_periods": (settle, 2), "power_mw": (power, 4)}
 
 
+def last_crossing(t, v, threshold, rising):
+    """Time of the last crossing of threshold in the given direction."""
+    above = v >= threshold
+    index = np.nonzero((above[1:] & ~above[:-1]) if rising else (~above[1:] & above[:-1]))[0]
+    if index.size == 0:
+        raise ValueError(f"no {'rising' if rising else 'falling'} crossing of {threshold:.3g} V")
+    i = index[-1]
+    return float(t[i] + (threshold - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
+
+
+def preset_figures(folder, log):
+    """Settling of the loop-on run that starts from a preset charge, and what was left of that charge."""
+    run_spec = PRESET_RUNS["preset"]
+    run = measure.load_channel_run(folder / "preset" / DATA, seconds(run_spec["tstop"]))
+    window = measure.measured_window(run, MEASURED_PERIODS)
+    log(f"run preset: rst_n rises at {run.t_start * 1e6:.3f} us, last P1 starts at {run.t_p1 * 1e6:.3f} us")
+
+    # preset charge at the start, when the ties open and when the loop is enabled
+    t, values = measure.read_wrdata(folder / "preset" / PRESET_DATA, len(PRESET_VECTORS))
+    if t[-1] < seconds(run_spec["tstop"]) * (1 - 1e-4):
+        raise ValueError(f"{PRESET_DATA} ends at {t[-1]:.6g} s, before the stop time")
+    vectors = dict(zip(PRESET_VECTORS, values))
+    tie_high = float(np.max(vectors["tie"]))
+    enable_high = float(np.max(vectors["enable"]))
+    if tie_high < 1.0 or enable_high < 1.0:
+        raise ValueError(f"tie or enable never rises (peaks {tie_high:.3g} V, {enable_high:.3g} V)")
+    released = last_crossing(t, vectors["tie"], tie_high / 2, rising=False)
+    enabled = last_crossing(t, vectors["enable"], enable_high / 2, rising=True)
+    gate = {when: float(np.interp(at, t, vectors["gate_diff"])) for when, at in
+            (("start", t[0]), ("release", released), ("enable", enabled))}
+    log(f"input nodes, differential: {gate['start'] * 1e3:+.4f} mV at the start, {gate['release'] * 1e3:+.4f} mV "
+        f"when the ties open at {released * 1e6:.3f} us, {gate['enable'] * 1e3:+.4f} mV when the loop is "
+        f"enabled at {enabled * 1e6:.3f} us; common mode {vectors['gate_cm'][0]:.4f} V at the start, "
+        f"{np.interp(released, t, vectors['gate_cm']):.4f} V at the release")
+    log(f"integrators, differential at the start: in-phase {vectors['int_i'][0] * 1e3:+.4f} mV, "
+        f"quadrature {vectors['int_q'][0] * 1e3:+.4f} mV; at the end: in-phase {vectors['int_i'][-1] * 1e3:+.4f} mV, "
+        f"quadrature {vectors['int_q'][-1] * 1e3:+.4f} mV")
+
+    # tone and ripple over the last periods
+    tone = measure.tone_gain_db(run.t, run.vout, run.vhall, *window)
+    in_phase, quadrature = measure.ripple_components(run.t, run.vout, *window, run.t_p1)
+    log(f"tone gain {tone:.4f} dB; ripple in-phase {in_phase * 1e3:+.4f} mV, quadrature {quadrature * 1e3:+.4f} mV")
+
+    # settling, counted from rst_n as in the channel bench
+    try:
+        record = measure.settle_record(run.t, run.vout, run.t_start, run.t_p1, floor=SETTLE_FLOOR)
+        settle, magnitudes, final = record["periods"], record["magnitudes"], record["final"]
+    except measure.NotSettledError as error:
+        log(f"settle_periods omitted: {error}")
+        settle, magnitudes, final = None, error.magnitudes, error.final
+    log(f"settling: final {final * 1e3:.4f} mV; per period from the first P1 after rst_n, mV: "
+        + " ".join(f"{value * 1e3:.3f}" for value in magnitudes))
+
+    return {"settle_periods": (settle, 2), "tone_gain_db": (tone, 3),
+            "ripple_mv": (math.hypot(in_phase, quadrature) * 1e3, 4),
+            "gate_diff_start_mv": (gate["start"] * 1e3, 4), "gate_diff_release_mv": (gate["release"] * 1e3, 4),
+            "gate_diff_enable_mv": (gate["enable"] * 1e3, 4)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the whole-channel bench and print its figures.")
     parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[1])
-    parser.add_argument("--template", type=Path, help="deck template (default benches/channel.sp)")
+    parser.add_argument("--mode", choices=("channel", "preset"), default="channel",
+                        help="loop on and off, or the loop-on run from a long-disabled loop's charge")
+    parser.add_argument("--template", type=Path,
+                        help="deck template (default benches/channel.sp, or benches/preset_charge.sp)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--minutes", type=float, default=30)
@@ -203,19 +271,22 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     root = args.root.resolve()
-    template = args.template or root / "benches/channel.sp"
-    folder = Path(os.environ.get("SIGNOFF_DIR") or root / "build/channel" / args.corner).resolve()
+    preset = args.mode == "preset"
+    runs = PRESET_RUNS if preset else RUNS
+    template = args.template or root / ("benches/preset_charge.sp" if preset else "benches/channel.sp")
+    default = root / ("build/preset_charge" if preset else "build/channel") / args.corner
+    folder = Path(os.environ.get("SIGNOFF_DIR") or default).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "channel.log", "w") as log_file:
+    with open(folder / ("preset_charge.log" if preset else "channel.log"), "w") as log_file:
         def log(line):
             log_file.write(line + "\n")
             log_file.flush()
 
         log(f"corner {args.corner}, template {template}, folder {folder}")
         try:
-            prepare(root, template, folder)
-            simulate(folder, args.ngspice, args.minutes, log)
-            values = figures(folder, args.floor, log)
+            prepare(root, template, folder, runs)
+            simulate(folder, args.ngspice, args.minutes, log, runs)
+            values = preset_figures(folder, log) if preset else figures(folder, args.floor, log)
         except (BenchError, ValueError, OSError) as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)

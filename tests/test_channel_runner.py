@@ -21,6 +21,9 @@ wrdata @OUT@ v(outp,outn) v(hall) v(c) v(rst_n) i(vdda) i(vddd) i(vplate)
 .end
 """
 FIGURES = ["tone_gain_db", "suppression_db", "settle_periods", "power_mw"]
+PRESET_TEMPLATE = TEMPLATE.replace(".endc", "wrdata preset.dat gate_diff gate_cm tie en int_i int_q\n.endc")
+PRESET_FIGURES = ["settle_periods", "tone_gain_db", "ripple_mv", "gate_diff_start_mv", "gate_diff_release_mv",
+                  "gate_diff_enable_mv"]
 
 
 @pytest.fixture
@@ -28,6 +31,7 @@ def bench(tmp_path):
     root = tmp_path / "project"
     (root / "benches/lib").mkdir(parents=True)
     (root / "benches/channel.sp").write_text(TEMPLATE)
+    (root / "benches/preset_charge.sp").write_text(PRESET_TEMPLATE)
     (root / "benches/lib/corner_tt.spice").write_text("* models\n")
     (root / "spice").mkdir()
     (root / "spice/lacspin.spice").write_text("* channel\n")
@@ -38,17 +42,18 @@ def bench(tmp_path):
     fake.write_text(f"#!/bin/sh\nexec {sys.executable} {HERE / 'cases/fake_ngspice.py'} \"$@\"\n")
     fake.chmod(0o755)
 
-    def run(mode="good", folder=None):
+    def run(mode="good", folder=None, preset=False):
         environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
         environment.update(PATH=f"{tools}:{environment['PATH']}", FAKE_NGSPICE=mode,
                            SIGNOFF_DIR=str(folder or tmp_path / "run"))
-        done = subprocess.run([sys.executable, str(ROOT / "scripts/channel.py"), "--root", str(root)],
+        extra = ["--mode", "preset"] if preset else []
+        done = subprocess.run([sys.executable, str(ROOT / "scripts/channel.py"), "--root", str(root)] + extra,
                               capture_output=True, text=True, env=environment, timeout=60)
         figures = {}
         for line in done.stdout.splitlines():
             name, _, value = line.partition(" = ")
             figures[name] = float(value)
-        log = (Path(folder or tmp_path / "run") / "channel.log").read_text()
+        log = (Path(folder or tmp_path / "run") / ("preset_charge.log" if preset else "channel.log")).read_text()
         return done, figures, log
 
     return run
@@ -105,3 +110,36 @@ def test_unsettled_loop_omits_settling(bench):
     assert "settle_periods" not in figures
     assert "tone_gain_db" in figures
     assert "settle_periods omitted" in log
+
+
+def test_preset_known_figures(bench, tmp_path):
+    done, figures, log = bench(preset=True)
+    assert done.returncode == 0, done.stderr
+    assert list(figures) == PRESET_FIGURES
+    assert figures["settle_periods"] == pytest.approx(fake_ngspice.SETTLE, abs=0.01)
+    assert figures["tone_gain_db"] == pytest.approx(fake_ngspice.GAIN_DB, abs=0.01)
+    final = math.hypot(*(a / r for a, r in zip(fake_ngspice.RIPPLE_OFF, fake_ngspice.FINAL_RATIO)))
+    assert figures["ripple_mv"] == pytest.approx(final * 4 / math.pi * 1e3, rel=0.02)
+    assert figures["gate_diff_start_mv"] == pytest.approx(fake_ngspice.GATE_START * 1e3, abs=1e-3)
+    assert abs(figures["gate_diff_release_mv"]) < 1e-3 and abs(figures["gate_diff_enable_mv"]) < 1e-3
+    assert f"when the ties open at {fake_ngspice.T_RELEASE * 1e6:.3f} us" in log
+    assert f"enabled at {fake_ngspice.T_ENABLE * 1e6:.3f} us" in log
+
+    # one loop-on run only, from the preset template
+    deck = (tmp_path / "run" / "preset" / "channel.sp").read_text()
+    assert "rrl_en=1" in deck and "tran 100n 5.03m" in deck and "wrdata preset.dat" in deck
+    assert not (tmp_path / "run" / "on").exists() and not (tmp_path / "run" / "off").exists()
+
+
+def test_preset_charge_that_survives_is_reported(bench):
+    done, figures, _ = bench("preset_kept", preset=True)
+    assert done.returncode == 0, done.stderr
+    assert figures["gate_diff_release_mv"] == pytest.approx(fake_ngspice.GATE_START * 1e3, abs=1e-3)
+
+
+@pytest.mark.parametrize("mode", ["no_preset_data", "never_released", "garbage", "error_log"])
+def test_preset_failures_fail(bench, mode):
+    done, figures, log = bench(mode, preset=True)
+    assert done.returncode != 0
+    assert figures == {}
+    assert "failed:" in log

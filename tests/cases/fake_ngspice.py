@@ -19,6 +19,10 @@ FINAL_RATIO = (100.0, 50.0)
 # 1.45 mV final, 25 times that decaying by half a period: within the runner's 2 mV floor from k = 5
 SETTLE = 5 + 0.25
 I_VDDA, I_VDDD, I_PLATE = 520e-6, 15e-6, 200e-6
+# preset-charge run: 10 mV across the input nodes at the start, gone 1 us after the ties close
+GATE_START = 10e-3
+T_RELEASE = T_RST + 2 * PERIOD
+T_ENABLE = T_RELEASE + 2 * PERIOD / 64
 
 
 def record(stop, loop_on, mode):
@@ -77,7 +81,23 @@ def main():
     t, columns = record(stop, loop_on, mode)
     table = np.column_stack([part for column in columns for part in (t, column)])
     np.savetxt(out, table, fmt="%.8e")
+    if re.search(r"^wrdata preset\.dat ", deck, re.M) and mode != "no_preset_data":
+        np.savetxt("preset.dat", np.column_stack([part for column in preset_record(t, mode) for part in (t, column)]),
+                   fmt="%.8e")
     return 0
+
+
+def preset_record(t, mode):
+    """Input nodes, ties, enable and integrators of the preset-charge run."""
+    gate = GATE_START * np.exp(-t / 0.2e-6)
+    # 2 us ramps, long against the time step, so that each crossing interpolates exactly
+    tie = 3.3 * np.clip(0.5 - (t - T_RELEASE) / 2e-6, 0, 1)
+    enable = 3.3 * np.clip(0.5 + (t - T_ENABLE) / 2e-6, 0, 1)
+    if mode == "preset_kept":
+        gate = np.full_like(t, GATE_START)
+    if mode == "never_released":
+        tie = np.full_like(t, 3.3)
+    return [gate, 1.25 + 0.05 * gate, tie, enable, np.full_like(t, -2.9e-3), np.zeros_like(t)]
 
 
 if __name__ == "__main__":
