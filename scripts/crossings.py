@@ -38,6 +38,13 @@ BLOCKS = [
 FIGURE_LINE = re.compile(r"^(?P<bench>[A-Za-z0-9_]+) (?P<corner>[A-Za-z0-9_]+)(?: (?P<at>[^:]+))?: (?P<figures>.+)$")
 ROW_LINE = re.compile(r"^row (?P<row>[A-Za-z0-9_]+), (?P<status>[^:]+): (?P<detail>.+)$")
 PAIR = re.compile(r"^(?P<name>[A-Za-z0-9_]+)=(?P<value>\S+)$")
+# simulator messages that make a figure doubtful though the bench printed it
+LOG_NOTES = [
+    (re.compile(r"gmin stepping failed", re.I), "gmin stepping failed"),
+    (re.compile(r"source stepping failed", re.I), "source stepping failed"),
+    (re.compile(r"Transient op started", re.I), "operating point from a transient"),
+    (re.compile(r"Timestep too small", re.I), "time step too small"),
+]
 
 
 class CrossingError(Exception):
@@ -45,7 +52,11 @@ class CrossingError(Exception):
 
 
 def parse_output(text, bench):
-    """Figures and row verdicts that signoff sim printed for one bench at one corner."""
+    """Figures and row verdicts that signoff sim printed for one bench at one corner.
+
+    A bench that fails prints its ngspice errors on the figure line in place of the figures;
+    that text is raised as the run's error.
+    """
     figures, rows = {}, {}
     for line in text.splitlines():
         line = line.strip()
@@ -56,6 +67,8 @@ def parse_output(text, bench):
         match = FIGURE_LINE.match(line)
         if not match or match["bench"] != bench:
             continue
+        if match["figures"].startswith("ngspice:") or "=" not in match["figures"]:
+            raise CrossingError(match["figures"])
         for part in match["figures"].split(", "):
             pair = PAIR.match(part.strip())
             if not pair:
@@ -65,6 +78,22 @@ def parse_output(text, bench):
             except ValueError:
                 raise CrossingError(f"figure {pair['name']} is not a number: '{pair['value']}'") from None
     return figures, rows
+
+
+def refresh(result):
+    """Figures, rows and error of a stored run, parsed again from its output."""
+    result.pop("error", None)
+    try:
+        result["figures"], result["rows"] = parse_output(result["stdout"], result["bench"])
+    except CrossingError as error:
+        result["figures"], result["rows"] = {}, {}
+        result["error"] = str(error)
+    missed = any(not verdict["status"].startswith("met") for verdict in result["rows"].values())
+    if result["exit"] != 0 and "error" not in result and not (missed and result["figures"]):
+        lines = [line for line in (result["stderr"] + "\n" + result["stdout"]).splitlines() if line.strip()]
+        result["error"] = f"exit {result['exit']}: " + (lines[-1] if lines else "no output")
+    elif not result["figures"] and "error" not in result:
+        result["error"] = "no figure printed"
 
 
 def read_values(path):
@@ -90,17 +119,8 @@ def run_one(root, bench, corner, out, minutes):
               "cpu_s": round(after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime, 1),
               "wall_s": round(time.monotonic() - started, 1), "figures": {}, "rows": {}, "values": {},
               "stdout": stdout, "stderr": stderr}
-    try:
-        result["figures"], result["rows"] = parse_output(stdout, bench)
-    except CrossingError as error:
-        result["error"] = str(error)
     result["values"] = read_values(out / "spec/values.csv")
-    missed = any(not verdict["status"].startswith("met") for verdict in result["rows"].values())
-    if code != 0 and "error" not in result and not (missed and result["figures"]):
-        lines = [line for line in (stderr + "\n" + stdout).splitlines() if line.strip()]
-        result["error"] = f"exit {code}: " + (lines[-1] if lines else "no output")
-    elif not result["figures"] and "error" not in result:
-        result["error"] = "no figure printed"
+    refresh(result)
     return result
 
 
@@ -108,6 +128,15 @@ def known_benches(root):
     """Bench names of the crossing configuration's included project file."""
     text = (root / "signoff/lacspin.toml").read_text()
     return set(re.findall(r'^name = "([A-Za-z0-9_]+)"\s*$', text, re.M))
+
+
+def log_notes(folder, bench):
+    """Doubtful-figure messages in the ngspice logs of one bench run."""
+    notes = []
+    for log in sorted((folder / "spec" / bench).glob("*/run.log")):
+        text = log.read_text(errors="replace")
+        notes += [note for pattern, note in LOG_NOTES if pattern.search(text) and note not in notes]
+    return notes
 
 
 def run_all(root, folder, minutes, log, only_crossings=None, only_benches=None):
@@ -161,6 +190,10 @@ def limits(root):
 
 def write_page(root, results, page, cpu_total):
     rows = limits(root)
+    for result in results:
+        if "skipped" not in result:
+            refresh(result)
+            result["notes"] = log_notes(root / "build/crossings" / result["corner"] / result["bench"], result["bench"])
     by_point = {}
     for result in results:
         by_point.setdefault(result["corner"], []).append(result)
@@ -194,11 +227,13 @@ def write_page(root, results, page, cpu_total):
             continue
         if "error" in result:
             misses.append(f"| {result['corner']} | `{result['bench']}` | no result: {result['error']} |")
+        if result["notes"]:
+            misses.append(f"| {result['corner']} | `{result['bench']}` | ngspice: {', '.join(result['notes'])} |")
         for row, verdict in result["rows"].items():
             if not verdict["status"].startswith("met"):
                 misses.append(f"| {result['corner']} | `{result['bench']}` | row {row} {verdict['status']}: "
                               f"{verdict['detail']} |")
-    out += ["## Rows missed and benches that failed", ""]
+    out += ["## Rows missed, benches that failed and doubtful operating points", ""]
     if misses:
         out += ["| crossing | bench | what |", "|---|---|---|"] + misses
     else:
@@ -237,6 +272,8 @@ def write_page(root, results, page, cpu_total):
             figures = ", ".join(f"{key} {number(value)}" for key, value in result["figures"].items())
             if "error" in result:
                 figures = (figures + "; " if figures else "") + f"failed: {result['error']}"
+            if result["notes"]:
+                figures += f"; ngspice: {', '.join(result['notes'])}"
             out.append(f"| `{result['bench']}` | {result['cpu_s']:.0f} | {figures} |")
         out.append("")
     page.write_text("\n".join(out))

@@ -1,0 +1,48 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import crossings  # noqa: E402
+
+OUTPUT = """gain ff_hot_low: gain_db=58.456, bw_hz=16761
+row gain, missed on the schematic: 58.45605 dB (at least 59, at most 61) at ff_hot_low
+Not a sign-off. Schematic of bias; runs in build/x/spec
+"""
+
+
+def test_figures_and_rows():
+    figures, rows = crossings.parse_output(OUTPUT, "gain")
+    assert figures == {"gain_db": pytest.approx(58.456), "bw_hz": pytest.approx(16761)}
+    assert rows == {"gain": {"status": "missed on the schematic",
+                             "detail": "58.45605 dB (at least 59, at most 61) at ff_hot_low"}}
+
+
+def test_other_bench_lines_are_left_out():
+    figures, _ = crossings.parse_output(OUTPUT.replace("gain ff_hot_low", "noise ff_hot_low"), "gain")
+    assert figures == {}
+
+
+def test_failed_bench_is_an_error():
+    line = "loop_amp ff_hot_low: ngspice: Error: Transient op failed, timestep too small\n"
+    with pytest.raises(crossings.CrossingError, match="Transient op failed"):
+        crossings.parse_output(line, "loop_amp")
+
+
+@pytest.mark.parametrize("figures", ["gain_db=58.4, bw_hz=", "gain_db=fast", "gain_db=1 2"])
+def test_garbled_figure_is_an_error(figures):
+    with pytest.raises(crossings.CrossingError):
+        crossings.parse_output(f"gain tt: {figures}\n", "gain")
+
+
+def test_refresh_marks_a_crash_without_figures():
+    result = {"bench": "gain", "exit": 2, "stdout": "", "stderr": "SIGNOFF ERROR: no such file\n"}
+    crossings.refresh(result)
+    assert result["error"] == "exit 2: SIGNOFF ERROR: no such file"
+
+
+def test_refresh_keeps_a_missed_row_as_a_result():
+    result = {"bench": "gain", "exit": 1, "stdout": OUTPUT, "stderr": ""}
+    crossings.refresh(result)
+    assert "error" not in result and result["rows"]["gain"]["status"].startswith("missed")
