@@ -7,7 +7,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq channel leaf sense-error plots test clean preset-charge crossings
+.PHONY: all setup netlists seq channel leaf sense-error plots test clean preset-charge restart-enable crossings
 
 all: netlists seq
 
@@ -75,3 +75,7 @@ preset-charge: all
 # each block's shortest benches at the corner crossings, one at a time; writes doc/crossings.md
 crossings: all
 	$(PYTHON) scripts/crossings.py
+
+# the loop enabled 500 us after a loop-off start, through the sequencer's settle restart, at tt
+restart-enable: all
+	$(PYTHON) scripts/channel.py --mode restart --corner $(CORNER) --minutes 60

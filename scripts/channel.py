@@ -25,8 +25,13 @@ import measure  # noqa: E402
 # after the release at 221 us and then its 10 measured periods.
 RUNS = {"on": {"rrl_en": 1, "tstop": "5.03m", "release_deg": 90},
         "off": {"rrl_en": 0, "tstop": "1.3m", "release_deg": 0}}
-# The preset-charge run is the loop-on run started from the charge of a long-disabled loop.
+# The preset-charge run is the loop-on run started from the charge of a long-disabled loop. The
+# restart run enables the loop 500 us after a loop-off start and counts settling from that edge.
 PRESET_RUNS = {"preset": {"rrl_en": 1, "tstop": "5.03m", "release_deg": 90}}
+RESTART_RUNS = {"restart": {"rrl_en": 1, "tstop": "5.53m", "release_deg": 90}}
+MODES = {"channel": (RUNS, "benches/channel.sp", "build/channel", "channel.log"),
+         "preset": (PRESET_RUNS, "benches/preset_charge.sp", "build/preset_charge", "preset_charge.log"),
+         "restart": (RESTART_RUNS, "benches/restart_enable.sp", "build/restart_enable", "restart_enable.log")}
 PRESET_DATA = "preset.dat"
 PRESET_VECTORS = ("gate_diff", "gate_cm", "tie", "enable", "int_i", "int_q")
 TOKENS = ("@HEADER@", "@RRL_EN@", "@TSTOP@", "@OUT@")
@@ -208,15 +213,19 @@ def last_crossing(t, v, threshold, rising):
     return float(t[i] + (threshold - v[i]) / (v[i + 1] - v[i]) * (t[i + 1] - t[i]))
 
 
-def preset_figures(folder, log):
-    """Settling of the loop-on run that starts from a preset charge, and what was left of that charge."""
-    run_spec = PRESET_RUNS["preset"]
-    run = measure.load_channel_run(folder / "preset" / DATA, seconds(run_spec["tstop"]))
+def preset_figures(folder, log, runs=PRESET_RUNS):
+    """Settling of a single loop-on run, and the charge on the input nodes at its start, release and enable.
+
+    The settling count starts at the last rising edge of the record's reset column, which the
+    restart deck fills with rrl_en.
+    """
+    (name, run_spec), = runs.items()
+    run = measure.load_channel_run(folder / name / DATA, seconds(run_spec["tstop"]))
     window = measure.measured_window(run, MEASURED_PERIODS)
-    log(f"run preset: rst_n rises at {run.t_start * 1e6:.3f} us, last P1 starts at {run.t_p1 * 1e6:.3f} us")
+    log(f"run {name}: settling counts from {run.t_start * 1e6:.3f} us, last P1 starts at {run.t_p1 * 1e6:.3f} us")
 
     # preset charge at the start, when the ties open and when the loop is enabled
-    t, values = measure.read_wrdata(folder / "preset" / PRESET_DATA, len(PRESET_VECTORS))
+    t, values = measure.read_wrdata(folder / name / PRESET_DATA, len(PRESET_VECTORS))
     if t[-1] < seconds(run_spec["tstop"]) * (1 - 1e-4):
         raise ValueError(f"{PRESET_DATA} ends at {t[-1]:.6g} s, before the stop time")
     vectors = dict(zip(PRESET_VECTORS, values))
@@ -241,7 +250,7 @@ def preset_figures(folder, log):
     in_phase, quadrature = measure.ripple_components(run.t, run.vout, *window, run.t_p1)
     log(f"tone gain {tone:.4f} dB; ripple in-phase {in_phase * 1e3:+.4f} mV, quadrature {quadrature * 1e3:+.4f} mV")
 
-    # settling, counted from rst_n as in the channel bench
+    # settling, counted as in the channel bench
     try:
         record = measure.settle_record(run.t, run.vout, run.t_start, run.t_p1, floor=SETTLE_FLOOR)
         settle, magnitudes, final = record["periods"], record["magnitudes"], record["final"]
@@ -260,10 +269,10 @@ def preset_figures(folder, log):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the whole-channel bench and print its figures.")
     parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[1])
-    parser.add_argument("--mode", choices=("channel", "preset"), default="channel",
-                        help="loop on and off, or the loop-on run from a long-disabled loop's charge")
-    parser.add_argument("--template", type=Path,
-                        help="deck template (default benches/channel.sp, or benches/preset_charge.sp)")
+    parser.add_argument("--mode", choices=tuple(MODES), default="channel",
+                        help="loop on and off; the loop-on run from a long-disabled loop's charge; "
+                             "or the loop enabled after a loop-off start")
+    parser.add_argument("--template", type=Path, help="deck template (default: the mode's own under benches/)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--minutes", type=float, default=30)
@@ -271,13 +280,11 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     root = args.root.resolve()
-    preset = args.mode == "preset"
-    runs = PRESET_RUNS if preset else RUNS
-    template = args.template or root / ("benches/preset_charge.sp" if preset else "benches/channel.sp")
-    default = root / ("build/preset_charge" if preset else "build/channel") / args.corner
-    folder = Path(os.environ.get("SIGNOFF_DIR") or default).resolve()
+    runs, default_template, default_folder, log_name = MODES[args.mode]
+    template = args.template or root / default_template
+    folder = Path(os.environ.get("SIGNOFF_DIR") or root / default_folder / args.corner).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / ("preset_charge.log" if preset else "channel.log"), "w") as log_file:
+    with open(folder / log_name, "w") as log_file:
         def log(line):
             log_file.write(line + "\n")
             log_file.flush()
@@ -286,7 +293,7 @@ def main(argv=None):
         try:
             prepare(root, template, folder, runs)
             simulate(folder, args.ngspice, args.minutes, log, runs)
-            values = preset_figures(folder, log) if preset else figures(folder, args.floor, log)
+            values = figures(folder, args.floor, log) if args.mode == "channel" else preset_figures(folder, log, runs)
         except (BenchError, ValueError, OSError) as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)

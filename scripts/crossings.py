@@ -32,12 +32,18 @@ BLOCKS = [
     ("amplifier", ["gain", "loop_amp", "loop_cm1", "loop_cm2"]),
     ("ripple loop", ["loop_rrl", "loop_int", "loop_int_cm", "sense_leaf", "range_leaf"]),
     ("noise", ["noise"]),
-    ("control drivers and spin", ["spin_leaf"]),
+    ("control drivers and spin", ["ctrl_drive"]),
 ]
 
 FIGURE_LINE = re.compile(r"^(?P<bench>[A-Za-z0-9_]+) (?P<corner>[A-Za-z0-9_]+)(?: (?P<at>[^:]+))?: (?P<figures>.+)$")
 ROW_LINE = re.compile(r"^row (?P<row>[A-Za-z0-9_]+), (?P<status>[^:]+): (?P<detail>.+)$")
 PAIR = re.compile(r"^(?P<name>[A-Za-z0-9_]+)=(?P<value>\S+)$")
+MORE = re.compile(r"^(?P<last>.*) and (?P<count>\d+) more$")
+# a measure's line may go on with its trigger and target times
+LOG_FIGURE = re.compile(r"^(?P<name>[A-Za-z_][A-Za-z0-9_]*)\s*=\s*(?P<value>[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)"
+                        r"(?:\s+targ=.*)?$")
+# benches whose per-switch figures are summarised on the page; results.json keeps every figure
+SUMMARY = {"ctrl_drive": ["rise_max_ns", "fall_max_ns", "high_min_v", "low_max_v"]}
 # simulator messages that make a figure doubtful though the bench printed it
 LOG_NOTES = [
     (re.compile(r"gmin stepping failed", re.I), "gmin stepping failed"),
@@ -51,11 +57,12 @@ class CrossingError(Exception):
     pass
 
 
-def parse_output(text, bench):
+def parse_output(text, bench, log=None):
     """Figures and row verdicts that signoff sim printed for one bench at one corner.
 
     A bench that fails prints its ngspice errors on the figure line in place of the figures;
-    that text is raised as the run's error.
+    that text is raised as the run's error. A long figure line ends in 'and N more', and then
+    the figures come from the bench's ngspice log, which must hold every one that was shown.
     """
     figures, rows = {}, {}
     for line in text.splitlines():
@@ -69,7 +76,11 @@ def parse_output(text, bench):
             continue
         if match["figures"].startswith("ngspice:") or "=" not in match["figures"]:
             raise CrossingError(match["figures"])
-        for part in match["figures"].split(", "):
+        parts = match["figures"].split(", ")
+        more = MORE.match(parts[-1])
+        if more:
+            parts[-1] = more["last"]
+        for part in parts:
             pair = PAIR.match(part.strip())
             if not pair:
                 raise CrossingError(f"unparsed figure '{part}' in line '{line}'")
@@ -77,14 +88,35 @@ def parse_output(text, bench):
                 figures[pair["name"]] = float(pair["value"])
             except ValueError:
                 raise CrossingError(f"figure {pair['name']} is not a number: '{pair['value']}'") from None
+        if more:
+            shown, figures = figures, log_figures(log)
+            if len(figures) != len(shown) + int(more["count"]):
+                raise CrossingError(f"{log} holds {len(figures)} figures, signoff printed "
+                                    f"{len(shown) + int(more['count'])}")
+            for name, value in shown.items():
+                if name not in figures or abs(figures[name] - value) > 1e-4 * max(abs(value), 1e-30):
+                    raise CrossingError(f"figure {name} in {log} differs from the one printed")
     return figures, rows
 
 
-def refresh(result):
+def log_figures(log):
+    """Every 'name = number' line of an ngspice log, in order."""
+    if log is None or not Path(log).is_file():
+        raise CrossingError(f"the figure line is cut short and the log {log} is missing")
+    figures = {}
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = LOG_FIGURE.match(line.strip())
+        if match:
+            figures[match["name"]] = float(match["value"])
+    return figures
+
+
+def refresh(result, folder):
     """Figures, rows and error of a stored run, parsed again from its output."""
     result.pop("error", None)
+    log = folder / "spec" / result["bench"] / result["corner"] / "run.log"
     try:
-        result["figures"], result["rows"] = parse_output(result["stdout"], result["bench"])
+        result["figures"], result["rows"] = parse_output(result["stdout"], result["bench"], log)
     except CrossingError as error:
         result["figures"], result["rows"] = {}, {}
         result["error"] = str(error)
@@ -120,14 +152,14 @@ def run_one(root, bench, corner, out, minutes):
               "wall_s": round(time.monotonic() - started, 1), "figures": {}, "rows": {}, "values": {},
               "stdout": stdout, "stderr": stderr}
     result["values"] = read_values(out / "spec/values.csv")
-    refresh(result)
+    refresh(result, out)
     return result
 
 
 def known_benches(root):
-    """Bench names of the crossing configuration's included project file."""
-    text = (root / "signoff/lacspin.toml").read_text()
-    return set(re.findall(r'^name = "([A-Za-z0-9_]+)"\s*$', text, re.M))
+    """Bench names of the crossing configuration and the project file that it includes."""
+    text = "".join((root / name).read_text() for name in ("signoff/lacspin.toml", CONFIG))
+    return set(re.findall(r'^\[\[bench\]\]\s*\nname = "([A-Za-z0-9_]+)"', text, re.M))
 
 
 def log_notes(folder, bench):
@@ -150,7 +182,7 @@ def run_all(root, folder, minutes, log, only_crossings=None, only_benches=None):
                 if only_benches and bench not in only_benches:
                     continue
                 if bench not in benches:
-                    results.append({"bench": bench, "corner": name, "skipped": f"no bench {bench} in signoff/lacspin.toml"})
+                    results.append({"bench": bench, "corner": name, "skipped": f"no bench {bench} in {CONFIG}"})
                     log(f"{name} {bench}: skipped, no such bench")
                     continue
                 result = run_one(root, bench, name, folder / name / bench, minutes)
@@ -192,8 +224,9 @@ def write_page(root, results, page, cpu_total):
     rows = limits(root)
     for result in results:
         if "skipped" not in result:
-            refresh(result)
-            result["notes"] = log_notes(root / "build/crossings" / result["corner"] / result["bench"], result["bench"])
+            folder = root / "build/crossings" / result["corner"] / result["bench"]
+            refresh(result, folder)
+            result["notes"] = log_notes(folder, result["bench"])
     by_point = {}
     for result in results:
         by_point.setdefault(result["corner"], []).append(result)
@@ -230,7 +263,7 @@ def write_page(root, results, page, cpu_total):
         if result["notes"]:
             misses.append(f"| {result['corner']} | `{result['bench']}` | ngspice: {', '.join(result['notes'])} |")
         for row, verdict in result["rows"].items():
-            if not verdict["status"].startswith("met"):
+            if not verdict["status"].startswith("met") and "(stretch)" not in rows.get(row, ("", "", ""))[1]:
                 misses.append(f"| {result['corner']} | `{result['bench']}` | row {row} {verdict['status']}: "
                               f"{verdict['detail']} |")
     out += ["## Rows missed, benches that failed and doubtful operating points", ""]
@@ -269,7 +302,11 @@ def write_page(root, results, page, cpu_total):
             if "skipped" in result:
                 out.append(f"| `{result['bench']}` | | not run: {result['skipped']} |")
                 continue
-            figures = ", ".join(f"{key} {number(value)}" for key, value in result["figures"].items())
+            shown = {key: value for key, value in result["figures"].items()
+                     if key in SUMMARY.get(result["bench"], result["figures"])}
+            figures = ", ".join(f"{key} {number(value)}" for key, value in shown.items())
+            if len(shown) < len(result["figures"]):
+                figures += f" ({len(result['figures']) - len(shown)} per-switch figures in build/crossings/results.json)"
             if "error" in result:
                 figures = (figures + "; " if figures else "") + f"failed: {result['error']}"
             if result["notes"]:

@@ -32,6 +32,7 @@ def bench(tmp_path):
     (root / "benches/lib").mkdir(parents=True)
     (root / "benches/channel.sp").write_text(TEMPLATE)
     (root / "benches/preset_charge.sp").write_text(PRESET_TEMPLATE)
+    (root / "benches/restart_enable.sp").write_text(PRESET_TEMPLATE)
     (root / "benches/lib/corner_tt.spice").write_text("* models\n")
     (root / "spice").mkdir()
     (root / "spice/lacspin.spice").write_text("* channel\n")
@@ -42,18 +43,19 @@ def bench(tmp_path):
     fake.write_text(f"#!/bin/sh\nexec {sys.executable} {HERE / 'cases/fake_ngspice.py'} \"$@\"\n")
     fake.chmod(0o755)
 
-    def run(mode="good", folder=None, preset=False):
+    def run(mode="good", folder=None, preset=False, restart=False):
         environment = {name: value for name, value in os.environ.items() if not name.startswith("SIGNOFF_")}
         environment.update(PATH=f"{tools}:{environment['PATH']}", FAKE_NGSPICE=mode,
                            SIGNOFF_DIR=str(folder or tmp_path / "run"))
-        extra = ["--mode", "preset"] if preset else []
+        extra = ["--mode", "preset"] if preset else ["--mode", "restart"] if restart else []
         done = subprocess.run([sys.executable, str(ROOT / "scripts/channel.py"), "--root", str(root)] + extra,
                               capture_output=True, text=True, env=environment, timeout=60)
         figures = {}
         for line in done.stdout.splitlines():
             name, _, value = line.partition(" = ")
             figures[name] = float(value)
-        log = (Path(folder or tmp_path / "run") / ("preset_charge.log" if preset else "channel.log")).read_text()
+        name = "preset_charge.log" if preset else "restart_enable.log" if restart else "channel.log"
+        log = (Path(folder or tmp_path / "run") / name).read_text()
         return done, figures, log
 
     return run
@@ -143,3 +145,13 @@ def test_preset_failures_fail(bench, mode):
     assert done.returncode != 0
     assert figures == {}
     assert "failed:" in log
+
+
+def test_restart_runs_once_to_its_own_stop(bench, tmp_path):
+    done, figures, log = bench(restart=True)
+    assert done.returncode == 0, done.stderr
+    assert list(figures) == PRESET_FIGURES
+    assert figures["settle_periods"] == pytest.approx(fake_ngspice.SETTLE, abs=0.01)
+    deck = (tmp_path / "run" / "restart" / "channel.sp").read_text()
+    assert "rrl_en=1" in deck and "tran 100n 5.53m" in deck
+    assert not (tmp_path / "run" / "preset").exists()

@@ -36,13 +36,28 @@ def test_garbled_figure_is_an_error(figures):
         crossings.parse_output(f"gain tt: {figures}\n", "gain")
 
 
-def test_refresh_marks_a_crash_without_figures():
-    result = {"bench": "gain", "exit": 2, "stdout": "", "stderr": "SIGNOFF ERROR: no such file\n"}
-    crossings.refresh(result)
+def test_cut_figure_line_reads_the_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Doing analysis at TEMP = 25.0\nrise_b1             =  1.5e-09\nfall_b1 = 1.3e-09\n"
+                   "No. of Data Rows : 121\nrise_max_ns = 1.5\n")
+    line = "ctrl_drive tt: rise_b1=1.5e-09, fall_b1=1.3e-09 and 1 more\n"
+    figures, _ = crossings.parse_output(line, "ctrl_drive", log)
+    assert figures == {"rise_b1": 1.5e-09, "fall_b1": 1.3e-09, "rise_max_ns": 1.5}
+    with pytest.raises(crossings.CrossingError, match="printed 4"):
+        crossings.parse_output(line.replace("1 more", "2 more"), "ctrl_drive", log)
+    with pytest.raises(crossings.CrossingError, match="differs"):
+        crossings.parse_output(line.replace("1.3e-09", "2.6e-09"), "ctrl_drive", log)
+    with pytest.raises(crossings.CrossingError, match="missing"):
+        crossings.parse_output(line, "ctrl_drive", tmp_path / "none.log")
+
+
+def test_refresh_marks_a_crash_without_figures(tmp_path):
+    result = {"bench": "gain", "corner": "tt", "exit": 2, "stdout": "", "stderr": "SIGNOFF ERROR: no such file\n"}
+    crossings.refresh(result, tmp_path)
     assert result["error"] == "exit 2: SIGNOFF ERROR: no such file"
 
 
-def test_refresh_keeps_a_missed_row_as_a_result():
-    result = {"bench": "gain", "exit": 1, "stdout": OUTPUT, "stderr": ""}
-    crossings.refresh(result)
+def test_refresh_keeps_a_missed_row_as_a_result(tmp_path):
+    result = {"bench": "gain", "corner": "ff_hot_low", "exit": 1, "stdout": OUTPUT, "stderr": ""}
+    crossings.refresh(result, tmp_path)
     assert "error" not in result and result["rows"]["gain"]["status"].startswith("missed")
