@@ -1,15 +1,16 @@
 # lacspin build and runs
-LEAVES  := inv_hv bias spin stage1 stage2 rrl_sense rrl_int rrl_gm
+LEAVES  := inv_hv bias spin stage1 stage2 rrl_sense rrl_int
 NETLIST := $(LEAVES:%=build/netlist/%.spice)
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON  ?= python3
+PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq channel leaf sense-error plots test clean preset-charge restart-enable crossings
+.PHONY: all setup netlists seq layout layout-png channel leaf sense-error plots test clean preset-charge restart-enable crossings
 
-all: netlists seq
+all: netlists seq layout
 
 # tools and Python packages
 setup:
@@ -31,11 +32,22 @@ build/rtl/lacspin_seq_cosim.vvp: rtl/lacspin_seq.sv rtl/lacspin_seq_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ rtl/lacspin_seq_cosim.sv rtl/lacspin_seq.sv
 
+# stage1 drawn by the kit's Magic generators, GDS in build/layout
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/stage1.gds
+
+build/layout/stage1.gds: layout/stage1.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stage1.tcl >build/layout.log 2>&1
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: build/layout/stage1.gds
+	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/stage1_layout.png 1000
+
 # whole channel at one corner, loop on and off
 channel: all
 	$(PYTHON) scripts/channel.py --corner $(CORNER)
 
-# leaf benches that no locked row judges: sense and feedback transconductors at tt
+# leaf benches that no locked row judges: sense transconductor, and the feedback transconductors inside stage1, at tt
 leaf: all
 	signoff sim signoff/lacspin.toml sense_leaf --corner tt
 	signoff sim signoff/lacspin.toml gm_leaf --corner tt
@@ -59,10 +71,11 @@ RUN ?= build/channel/tt
 plots:
 	$(PYTHON) scripts/plots.py $(RUN)
 
-# unit tests, the leaf benches, then the whole sign-off
+# unit tests, the leaf benches, stage1's layout checks, then the whole sign-off
 test: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) leaf
+	signoff run signoff/stage1.toml
 	signoff run signoff/lacspin.toml
 
 clean:

@@ -5,7 +5,7 @@ loop_int_cm: common-mode loops of the ripple loop's integrator, running and in r
 .include build/netlist/bias.spice
 .include build/netlist/rrl_sense.spice
 .include build/netlist/rrl_int.spice
-.include build/netlist/rrl_gm.spice
+.include build/netlist/stage1.spice
 
 * supply and reference
 Vdda vdda 0 {vdd}
@@ -13,7 +13,6 @@ Iref vdda iref 10u
 xbias vdda 0 iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
 Vld ld 0 2.3
 Rsp ld ib_spin 1k
-Rs1 ld ib_s1 1k
 Rs2 ld ib_s2 1k
 
 * DC servo in place of the ripple loop: it holds the integrator's output balanced and is open
@@ -41,17 +40,17 @@ xsense vdda 0 ib_sense vip vin vqp vqn inp inn c cn q qn iip iin iqp iqn scmo sc
 xint_i vdda 0 ib_int_i vcm iip iin vip vin rsti vip vin icmo icmi rrl_int
 xint_q vdda 0 ib_int_q vcm iqp iqn vqp vqn rstq vqp vqn icmq icmq rrl_int
 
-* feedback transconductors into the folded nodes' potential, enabled
+* folded nodes held at their potential
 Vop op 0 0.45
-Ron op outp 10
-Ronn op outn 10
-Roq op outqp 10
-Roqn op outqn 10
-Rdump op dump 10
+Rfp op foldp 10
+Rfn op foldn 10
+* feedback transconductors inside stage1, the rest of stage1 held at its operating point
+Vs1in s1in 0 1.3
+Vvg2 vg2 0 1.06
 Ren hi en 1k
 Renn lo enn 1k
-xgm_i vdda 0 ib_gm_i vip vin outp outn dump en enn rrl_gm
-xgm_q vdda 0 ib_gm_q vqp vqn outqp outqn dump en enn rrl_gm
+xs1 vdda 0 ib_s1 vcm s1in s1in s1in s1in o1p o1n vg2 foldp foldn vip vin vqp vqn ib_gm_i ib_gm_q
++ hi lo hi lo hi lo lo hi en enn hi cm1 cm1 stage1
 
 * Tian probes at both CM joins, driven one at a time (brk=1 the integrator's CMFB,
 * brk=2 the sense sinks' trim): voltage in series, current into the gate side

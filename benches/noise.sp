@@ -4,8 +4,9 @@ noise: held .noise sweep for the chopped input-referred noise estimate, P1 held,
 .include lib/held_p1.spice
 .include ../spice/lacspin_core.spice
 
-* spinning and blanking; the read switches are on for slots 1 to 13 of each 16-tick phase
-.csparam blanked_fraction = {3/16}
+* spinning and blanking; the held sample grows with the blanked fraction squared, so the fraction
+* here is the rms of 2 ticks at the 90-degree boundaries and 4 at the 180-degree ones, of 16
+.csparam blanked_fraction = {sqrt((2*2 + 4*4)/2)/16}
 .csparam phase_time = 25u
 .csparam spin_frequency = 10k
 .csparam signal_frequency = 1k
@@ -20,6 +21,9 @@ iref vdda iref 10u
 
 * plate with its thermal noise, which the estimate logs and leaves out; Hall emf in series at contact B
 xplate pa pbi pc pd hall plate noisy=1
+* The plate's quadratic bridge term has a second root near -1 kV, where Newton landed once the
+* netlist order changed; the nodeset starts it at the real one.
+.nodeset v(pa)=0.7 v(pbi)=0.35 v(pc)=0 v(pd)=0.35
 vhb pb pbi dc 0 ac 1
 
 * P1 controls with the feedback transconductors connected

@@ -4,7 +4,7 @@ rrl range bench: in-phase path of the ripple loop from sense to feedback current
 .include build/netlist/bias.spice
 .include build/netlist/rrl_sense.spice
 .include build/netlist/rrl_int.spice
-.include build/netlist/rrl_gm.spice
+.include build/netlist/stage1.spice
 
 * supply and reference
 Vdda vdda 0 {vdd}
@@ -12,7 +12,6 @@ Iref vdda iref 10u
 xbias vdda 0 iref vcm ib_spin ib_s1 ib_s2 ib_sense ib_int_i ib_int_q ib_gm_i ib_gm_q bias
 Vld ld 0 2.3
 Rsp ld ib_spin 1k
-Rs1 ld ib_s1 1k
 Rs2 ld ib_s2 1k
 
 * servo: the sense input that holds the integrator's differential output at vt
@@ -37,21 +36,18 @@ xsense vdda 0 ib_sense vip vin vqp vqn inp inn c cn q qn iip iin iqp iqn cmi cmi
 xint_i vdda 0 ib_int_i vcm iip iin vip vin rsti vip vin icmi icmi rrl_int
 xint_q vdda 0 ib_int_q vcm iqp iqn vqp vqn rstq vqp vqn icmq icmq rrl_int
 
-* feedback transconductor into the folded nodes' potential, enabled
+* folded nodes held at their potential; the in-phase transconductor's outp feeds ifin
 Vop op 0 0.45
 Von on 0 0.45
-Vdump dmp 0 0.45
 Rop op outp 10
 Ron on outn 10
-Rdump dmp dump 10
+* feedback transconductors inside stage1, the rest of stage1 held at its operating point
+Vs1in s1in 0 1.3
+Vvg2 vg2 0 1.06
 Ren hi en 1k
 Renn lo enn 1k
-xgm vdda 0 ib_gm_i vip vin outp outn dump en enn rrl_gm
-xgmq vdda 0 ib_gm_q vqp vqn outq outqn dump en enn rrl_gm
-Voq oq 0 0.45
-Voqn oqn 0 0.45
-Roq oq outq 10
-Roqn oqn outqn 10
+xs1 vdda 0 ib_s1 vcm s1in s1in s1in s1in o1p o1n vg2 outn outp vip vin vqp vqn ib_gm_i ib_gm_q
++ hi lo hi lo hi lo lo hi en enn hi cm1 cm1 stage1
 
 .control
 set noaskquit
