@@ -44,9 +44,10 @@ cloadn outn 0 10p
 .save v(outp) v(outn) v(hall) v(xchan.xcore.h_c) v(rrl_en) i(vdda) i(vddd) i(vsa) i(vsb) i(vsc) i(vsd)
 .save v(xchan.xcore.xanalog.xstage1.g1) v(xchan.xcore.xanalog.xstage1.g2) v(xchan.xcore.h_tie) v(xchan.xcore.h_en)
 .save v(xchan.xcore.vip) v(xchan.xcore.vin) v(xchan.xcore.vqp) v(xchan.xcore.vqn)
-.options method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+* the channel bench's options and steps
+.options method=gear reltol=3e-4 xtrtol=14 rshunt=1e12
 .control
-tran 50n @TSTOP@ 0 200n
+tran 50n @TSTOP@ 0 1u
 let vout = v(outp) - v(outn)
 let iplate = (abs(i(vsa)) + abs(i(vsb)) + abs(i(vsc)) + abs(i(vsd)))/2
 set wr_singlescale

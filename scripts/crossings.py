@@ -32,7 +32,7 @@ BLOCKS = [
     ("amplifier", ["gain", "loop_amp", "loop_cm1", "loop_cm2"]),
     ("ripple loop", ["loop_rrl", "loop_int", "loop_int_cm", "sense_leaf", "range_leaf"]),
     ("noise", ["noise"]),
-    ("control drivers and spin", ["ctrl_drive"]),
+    ("control drivers and spin", ["spin", "ctrl_drive"]),
 ]
 
 FIGURE_LINE = re.compile(r"^(?P<bench>[A-Za-z0-9_]+) (?P<corner>[A-Za-z0-9_]+)(?: (?P<at>[^:]+))?: (?P<figures>.+)$")

@@ -38,7 +38,7 @@ xspin vdda 0 ib_spin pa pb pc pd inp inn h_b1 h_b2 h_b3 h_b4 h_r1 h_r2 h_r3 h_r4
 cinp inp vcm 40p
 cinn inn vcm 40p
 
-* the other switches, as in stage1, rrl_sense, rrl_gm and rrl_int (gates only matter)
+* the other switches, as in stage1, rrl_sense and rrl_int (gates only matter)
 xdc1 vcm h_c vcm 0 sg13_hv_nmos w=4u l=0.45u
 xdc2 vcm h_c vcm 0 sg13_hv_nmos w=4u l=0.45u
 xuc1 vcm h_c vcm vdda sg13_hv_pmos w=8u l=0.45u
@@ -71,7 +71,7 @@ xt1 vcm h_tie vcm 0 sg13_hv_nmos w=1u l=0.45u
 xt2 vcm h_tie vcm 0 sg13_hv_nmos w=1u l=0.45u
 xt3 vcm h_tie vcm 0 sg13_hv_nmos w=1u l=0.45u
 xt4 vcm h_tie vcm 0 sg13_hv_nmos w=1u l=0.45u
-* feedback transconductors' steering (two leaves) and the integrators' resets on h_enn
+* feedback transconductors' steering in stage1 and the integrators' resets on h_enn
 xe1 vcm h_en vcm 0 sg13_hv_nmos w=2u l=0.5u
 xe2 vcm h_en vcm 0 sg13_hv_nmos w=2u l=0.5u
 xe3 vcm h_en vcm 0 sg13_hv_nmos w=2u l=0.5u
