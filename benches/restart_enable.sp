@@ -9,11 +9,12 @@ restart_enable: whole channel with the ripple loop enabled after a loop-off star
 .param t_release=721.10u
 .param tone_phase={@RELEASE_DEG@ - 360*1k*t_release}
 
-* supplies: vddd ramps first so that the level shifters' inputs are defined before vdda rises
-vddd vddd_src 0 pwl(0 0 3u {vddd})
+* Both supplies are up from the start as in the preset-charge deck: with this deck's options the
+* supply ramp stopped with 'timestep too small' at node vddd near 7 us.
+vddd vddd_src 0 {vddd}
 rvddd vddd_src vddd 1
 cvddd vddd 0 1n
-vdda vdda_src 0 pwl(0 0 5u 0 15u {vdd})
+vdda vdda_src 0 {vdd}
 rvdda vdda_src vdda 1
 cvdda vdda 0 1n
 iref vdda iref 10u

@@ -84,6 +84,10 @@ def parse_output(text, bench, log=None):
             pair = PAIR.match(part.strip())
             if not pair:
                 raise CrossingError(f"unparsed figure '{part}' in line '{line}'")
+            # a measure that found nothing is printed as none
+            if pair["value"] == "none":
+                figures[pair["name"]] = None
+                continue
             try:
                 figures[pair["name"]] = float(pair["value"])
             except ValueError:
@@ -94,7 +98,8 @@ def parse_output(text, bench, log=None):
                 raise CrossingError(f"{log} holds {len(figures)} figures, signoff printed "
                                     f"{len(shown) + int(more['count'])}")
             for name, value in shown.items():
-                if name not in figures or abs(figures[name] - value) > 1e-4 * max(abs(value), 1e-30):
+                if name not in figures or (value is not None and
+                                       abs(figures[name] - value) > 1e-4 * max(abs(value), 1e-30)):
                     raise CrossingError(f"figure {name} in {log} differs from the one printed")
     return figures, rows
 
@@ -196,7 +201,7 @@ def run_all(root, folder, minutes, log, only_crossings=None, only_benches=None):
 
 def number(value):
     if value is None:
-        return ""
+        return "none"
     if value != 0 and (abs(value) >= 1e5 or abs(value) < 1e-3):
         return f"{value:.3g}"
     return f"{value:.4g}"
@@ -286,7 +291,7 @@ def write_page(root, results, page, cpu_total):
                 if row in result.get("rows", {}):
                     value = result["values"].get(row, (None, ""))[0]
                     status = result["rows"][row]["status"]
-                    cell = number(value) if value is not None else status
+                    cell = number(value) if value is not None else ""
                     if value is not None and not status.startswith("met"):
                         cell += f" ({status})"
             cells.append(cell)

@@ -61,3 +61,8 @@ def test_refresh_keeps_a_missed_row_as_a_result(tmp_path):
     result = {"bench": "gain", "corner": "ff_hot_low", "exit": 1, "stdout": OUTPUT, "stderr": ""}
     crossings.refresh(result, tmp_path)
     assert "error" not in result and result["rows"]["gain"]["status"].startswith("missed")
+
+
+def test_measure_that_found_nothing_is_none():
+    figures, _ = crossings.parse_output("gain ff_hot_low: gain_db=58.4, bw_hz=none\n", "gain")
+    assert figures == {"gain_db": 58.4, "bw_hz": None}
