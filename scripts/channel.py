@@ -257,7 +257,7 @@ def preset_figures(folder, log, runs=PRESET_RUNS):
     except measure.NotSettledError as error:
         log(f"settle_periods omitted: {error}")
         settle, magnitudes, final = None, error.magnitudes, error.final
-    log(f"settling: final {final * 1e3:.4f} mV; per period from the first P1 after rst_n, mV: "
+    log(f"settling: final {final * 1e3:.4f} mV; per period from the first P1 after the count starts, mV: "
         + " ".join(f"{value * 1e3:.3f}" for value in magnitudes))
 
     return {"settle_periods": (settle, 2), "tone_gain_db": (tone, 3),
