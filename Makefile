@@ -8,7 +8,7 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq layout layout-png channel leaf sense-error plots test clean
+.PHONY: all setup netlists seq layout layout-png channel leaf sense-error plots test clean preset-charge restart-enable crossings
 
 all: netlists seq layout
 
@@ -85,3 +85,15 @@ test: all
 
 clean:
 	rm -rf build
+
+# loop-on run from the charge of a long-disabled loop, at tt; too long for CI
+preset-charge: all
+	$(PYTHON) scripts/channel.py --mode preset --corner $(CORNER) --minutes 60
+
+# each block's shortest benches at the corner crossings, one at a time; writes doc/crossings.md
+crossings: all
+	$(PYTHON) scripts/crossings.py
+
+# the loop enabled 500 us after a loop-off start, through the sequencer's settle restart, at tt
+restart-enable: all
+	$(PYTHON) scripts/channel.py --mode restart --corner $(CORNER) --minutes 60
