@@ -5,7 +5,7 @@ The plan was reviewed before any design work, and the review's findings were
 fixed in the plan. A second reading of the plan raised three more cases (S1 to
 S3 below), the first whole-channel runs found two more (T1, T2), the review of
 the first landing found nine (F1 to F9), and drawing and closing the corners
-found the rest (P1, X1, X2). This table records each case, what was built for
+found the rest (P1, X1, X2, C1, C2). This table records each case, what was built for
 it, and the run that covers it. Unless a row says otherwise, figures come from
 the sign-off run of the current design (``signoff run signoff/lacspin.toml``),
 with ``stage1`` extracted from its layout and the other blocks schematics with
@@ -128,7 +128,7 @@ low is cosmetic or bench-only.
      - After a long time with ``rrl_en`` low the loop lacks range when enabled.
      - high
      - A rising ``rrl_en`` restarts the whole settle sequence; the pseudo-resistors now sit across Cfb, so the input nodes no longer charge towards minus the offset while the loop is off.
-     - sequencer checked in a throwaway Icarus bench (the committed bench is pending); preset-charge run: see X2
+     - ``make preset-charge``: from a 10 mV preset the ties leave 1.8 uV and the ripple settles in 15.04 periods at tt; ``make restart-enable``: 15.24 periods after the ``rrl_en`` edge (hand runs, schematic; ``doc/notes/preset_charge.rst``); the committed sequencer bench is pending
    * - S3
      - The residual row varies only the offset the loop removes.
      - high
@@ -204,3 +204,13 @@ low is cosmetic or bench-only.
      - medium
      - Planted layout fault ``tests/faults/stage1_pair_crossed.patch``.
      - ``signoff run signoff/stage1.toml``: LVS catches it
+   * - C1
+     - At ff and 125 C the held amplifier has no operating point, because its input nodes rest on leakage; gain 52.5 and 57.6 dB at the two hot fast crossings.
+     - high
+     - None yet (pending ``input_node_dc`` and ``corner_crossings``); one possible fix gives each pseudo-resistor device its own well tied to its source.
+     - ``make crossings`` (``doc/crossings.md``), ``benches/preset/long_disabled.sp`` operating points
+   * - C2
+     - rshunt sets the held benches' input nodes near ground at the locked corners (0.4 mV at tt) instead of near vcm.
+     - medium
+     - None yet (pending ``input_node_dc``).
+     - ``benches/preset/long_disabled.sp`` with and without rshunt

@@ -81,6 +81,17 @@ its own 1.6 to 2.8 uS row, and the planted layout fault (two pair units'
 drains crossed) is caught by LVS. Its area is 0.446 mm2, most of it wiring
 channels (`signoff/pending`).
 
+Each block's shortest benches ran once outside CI at ten corner crossings
+(`make crossings`, `doc/crossings.md`, stage1 extracted). At fast transistors
+and 125 C the amplifier's held benches lose their operating point (gain 52.47
+and 57.64 dB), because stage1's input nodes rest on leakage in a held bench;
+every other crossing meets its rows, and the level shifters at ss, 1.08 V
+into 3.6 V switch within 3.42 ns. This is not mended yet and stands in
+`signoff/pending`. With the loop enabled after a long time disabled, the
+ripple settles in 15.04 periods from a preset charge (`make preset-charge`)
+and 15.24 periods after an `rrl_en` edge (`make restart-enable`), hand runs at
+tt on the schematic (`doc/notes/preset_charge.rst`).
+
 At tt the tone gain (59.97 dB) and the held gain (59.54 dB) are 0.43 dB
 apart; the cause is not established (`doc/notes/tone_gain_vs_held_gain.rst`).
 
