@@ -109,7 +109,7 @@ runs at once on eight cores:
 
 At tt this is 0.56 of the first cut's 2027 s on the same machine, not the
 third that was aimed at; the attempts and where the steps go are in
-`doc/notes/channel_cpu_time.rst`. The bench's own cap is 55 minutes.
+`doc/notes/channel_cpu_time.rst`. The bench's own cap is 60 minutes, three times its 19 minutes of CPU at tt.
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
 RUN=folder`) from the tt channel run of the sign-off run above: `output.png`
