@@ -7,7 +7,7 @@ S3 below), the first whole-channel runs found two more (T1, T2), the review of
 the first landing found nine (F1 to F9), and drawing and closing the corners
 found the rest (P1, X1, X2, C1, C2). This table records each case, what was built for
 it, and the run that covers it. Unless a row says otherwise, figures come from
-the sign-off run of the current design (``signoff run signoff/lacspin.toml``),
+the sign-off run of the current design (``signoff run signoff/lacspin.toml`` through ``.ci/run`` in a clean clone),
 with ``stage1`` extracted from its layout and the other blocks schematics with
 wire-load estimates. A case whose run is not built yet says so and is listed
 in ``signoff/pending``.
@@ -28,7 +28,7 @@ low is cosmetic or bench-only.
      - Choppers flipping while the input capacitors float lose 1.4 to 2.7 dB of tone.
      - high
      - Every chopper changes on the read-close edge; the feedback stays closed through blanking (``lacspin_seq``).
-     - ``channel`` tone gain 59.90 to 60.01 dB at the four corners; plot ``doc/plots/blanking.png``
+     - ``channel`` tone gain 59.64 to 59.74 dB at the four corners; plot ``doc/plots/blanking.png``
    * - O2
      - A slow closed loop gives held benches the wrong loop sign.
      - high
@@ -63,7 +63,7 @@ low is cosmetic or bench-only.
      - Loop unity gain an RC product falls at ss_cold.
      - medium
      - Sense gm from a weak-inversion pair, bias tracking the input pair's.
-     - ``loop_rrl`` unity gain 602 Hz (ss_hot), 793 Hz (ss_cold), 859 Hz (tt), 1228 Hz (ff_cold), hand runs on the schematic; ``settling`` 9.0 to 20.0 periods
+     - ``loop_rrl`` unity gain 602 Hz (ss_hot), 793 Hz (ss_cold), 859 Hz (tt), 1228 Hz (ff_cold), hand runs on the schematic; ``settling`` 9.0 to 19.0 periods
    * - L5
      - A loop-off reference with the integrators merely reset still injects their offset.
      - medium
@@ -78,12 +78,12 @@ low is cosmetic or bench-only.
      - The quadrature injection timed differently from the plate remainder.
      - medium
      - The c2 chopper changes on the read-close edge like every chopper.
-     - ``channel`` suppression 45.3 to 51.9 dB at the four corners
+     - ``channel`` suppression 45.1 to 51.4 dB at the four corners
    * - B3
      - No row loads the in-phase path without mismatch.
      - medium
      - ``suppression_mismatch`` and ``settling_mismatch`` run the bench on three seeds.
-     - ``suppression_mismatch`` 43.8 to 68.6 dB, ``settling_mismatch`` 15.0 to 16.0 periods
+     - ``suppression_mismatch`` 41.1 to 67.9 dB, ``settling_mismatch`` 15.0 to 16.0 periods
    * - B4
      - Settle mode formed an unchecked loop.
      - high
@@ -113,7 +113,7 @@ low is cosmetic or bench-only.
      - The release stores the Hall signal of that instant.
      - medium
      - The loop-on run releases at the tone's peak; the in-phase path cancels the sample.
-     - ``channel`` settle_periods 15.0 (tt), 20.0 (ss_hot), 15.0 (ss_cold), 9.0 (ff_cold)
+     - ``channel`` settle_periods 15.0 (tt), 19.0 (ss_hot), 16.0 (ss_cold), 9.0 (ff_cold)
    * - R5
      - The loop-off reference clips on mismatch seeds.
      - high
@@ -148,12 +148,12 @@ low is cosmetic or bench-only.
      - At the 180-degree rotations the make-before-break overlap shorted the plate source for a tick (13 mV) and dropped the bench's Hall reference, so the tone gain read 0.28 dB high.
      - high
      - The bias steps through the state in between (P3's between P1 and P2, P1's between P3 and P4), one tick a step, making before breaking, on the falling clock edge; read switches close at slot 1 at every boundary.
-     - ``spin`` bench at the four corners (hand runs, schematic): no overlap or gap, plate current 199.1 to 204.6 uA; the first cut's timing fails it (4 overlap ticks, 0 uA); note ``doc/notes/seq_bias_overlap_short.rst``
+     - ``spin`` bench at the four corners (hand runs, schematic): no overlap or gap, plate current 199.1 to 204.6 uA; the first cut's timing fails it (4 overlap ticks, 0 uA); tone gain 59.70 dB against the held 59.54 dB at tt; note ``doc/notes/seq_bias_overlap_short.rst``
    * - F2
      - DC current after the sense chopper (the integrator's input hold, 0.2 to 0.3 nA) set the loop's residual: 6 to 10.5 dB on the mismatch seeds.
      - high
      - The integrator's input hold is gone; each path's trim amplifier compares its integrator's input and output common mode through gates and trims the sense sinks ahead of the choppers; larger integrator pair and sinks.
-     - ``make sense-error`` (hand run, schematic): 2.9 and 3.4 pA DC, 5.2 and 6.0 pA with the choppers running, 3 sigma over 30 seeds at tt and ss_hot, against 17 pA; ``suppression_mismatch`` 43.8 to 68.6 dB
+     - ``make sense-error`` (hand run, schematic): 2.9 and 3.4 pA DC, 5.2 and 6.0 pA with the choppers running, 3 sigma over 30 seeds at tt and ss_hot, against 17 pA; ``suppression_mismatch`` 41.1 to 67.9 dB
    * - F3
      - The loop equation reads four times low, so a larger sense gm would overshoot the loop's band.
      - medium
@@ -178,7 +178,7 @@ low is cosmetic or bench-only.
      - The channel bench was too slow to sign off reliably (26 plus 7 minutes of CPU at tt).
      - high
      - Square clock whose corners are temporary breakpoints, complements made at 3.3 V, loop-on run ending ten periods after the latest judgeable settling, reltol 3e-4 and a 1 us largest step.
-     - channel CPU per corner in the README: 897 plus 238 s at tt, 0.56 of the first cut; the third is not reached (pending); note ``doc/notes/channel_cpu_time.rst``
+     - channel CPU per corner in the README: 863 plus 207 s at tt, 0.53 of the first cut; the third is not reached (pending); note ``doc/notes/channel_cpu_time.rst``
    * - F8
      - Extraction renames devices that scripts pick by name.
      - high
@@ -188,7 +188,7 @@ low is cosmetic or bench-only.
      - The quadrature path did not cancel at ss_cold because VCM rested on one rhigh resistor (1.98 V).
      - high
      - VCM is 0.394 of vdda from two like rhigh resistors with a PMOS follower: 1.18 to 1.42 V over every corner and supply.
-     - ``bias_leaf`` (hand runs); ``suppression`` 51.9 dB and ``settling`` 15.0 periods at ss_cold; ``pm_rrl`` 88.8 deg there; note ``doc/notes/bias_vcm_corner.rst``
+     - ``bias_leaf`` (hand runs); ``suppression`` 51.4 dB and ``settling`` 16.0 periods at ss_cold; ``pm_rrl`` 88.8 deg there; note ``doc/notes/bias_vcm_corner.rst``
    * - P1
      - After a netlist reorder Newton found a second operating point of the plate model, near -500 V, where the A-B arm's resistance vanishes (gain read -36.9 dB).
      - medium

@@ -64,3 +64,10 @@ than the bench does. In the first-cut run itself the loop-on ripple is 0.170 mV
 over 4.03 to 5.03 ms and 0.124 mV over 4.5 to 5.5 ms, so the same run reads
 54.7 or 58.1 dB. At about -75 dB of the tone this residual wanders by a few dB
 from window to window; it lies 25 dB inside the suppression row.
+
+In the sign-off run in a clean clone (``.ci/run``) of the design with the new
+bias transitions and the extracted stage1, the channel took 863 s loop on and
+207 s loop off at tt, 0.53 of the first cut; the README lists every corner and
+seed. The extracted stage1 is simulated with each transistor's parallel
+fingers merged (``layout/merge_fingers.py``): with Magic's 313 fingers as
+separate devices the loop-on run had reached 4.5 ms after 21 minutes of CPU.

@@ -30,8 +30,8 @@ netlist extracted from that layout. The other blocks are schematics.
 ## Results
 
 The figures below come from one whole sign-off run,
-`signoff run signoff/lacspin.toml`, of the committed design at the four
-corners of the locked limits, with `stage1` extracted from its layout
+`signoff run signoff/lacspin.toml` through `.ci/run` in a clean clone of
+commit 3909cf8, at the four corners of the locked limits, with `stage1` extracted from its layout
 (capacitance only, parallel fingers merged by `layout/merge_fingers.py`) and
 every other block a schematic with junction areas and the kit's wire-load
 estimates (`cparasitic`). Every bench in the table holds `stage1`.
@@ -39,10 +39,10 @@ estimates (`cparasitic`). Every bench in the table holds `stage1`.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | gain | 59 to 61 dB | 59.54 | 59.57 | 59.59 | 59.49 | `gain` (AC, P1 held) |
-| function_tt, function | 59 to 61 dB | 59.97 | 60.01 | 59.99 | 59.90 | `channel`, loop on |
-| suppression | at least 30 dB | 47.8 | 51.7 | 51.9 | 45.3 | `channel`, loop off over loop on |
-| settling | at most 40 periods | 15.0 | 20.0 | 15.0 | 9.0 | `channel`, loop on |
-| power | at most 1.8 mW | 1.34 | | | | `channel`, plate current excluded |
+| function_tt, function | 59 to 61 dB | 59.70 | 59.74 | 59.72 | 59.64 | `channel`, loop on |
+| suppression | at least 30 dB | 47.4 | 50.7 | 51.4 | 45.1 | `channel`, loop off over loop on |
+| settling | at most 40 periods | 15.0 | 19.0 | 16.0 | 9.0 | `channel`, loop on |
+| power | at most 1.8 mW | 1.32 | | | | `channel`, plate current excluded |
 | noise (estimate) | at most 20 nV/rtHz | 10.8 | 14.3 | 9.0 | 8.8 | `noise` (.noise, P1 held, chopped estimate) |
 | pm_amp | at least 55 deg | 89 | 89 | 90 | 89 | `loop_amp` |
 | pm_cm1 | at least 55 deg | 80 | 84 | 86 | 75 | `loop_cm1` |
@@ -51,7 +51,7 @@ estimates (`cparasitic`). Every bench in the table holds `stage1`.
 | pm_int_cm | at least 55 deg | 77 | 75 | 83 | 76 | `loop_int_cm` |
 | pm_rrl | at least 55 deg | 88.6 | 88.6 | 88.8 | 88.5 | `loop_rrl` |
 
-On the three tt mismatch seeds suppression reads 52.0, 68.6 and 43.8 dB and
+On the three tt mismatch seeds suppression reads 51.6, 67.9 and 41.1 dB and
 settling 16.0, 16.0 and 15.0 periods. The suppression stretch (40 dB) is met
 at every corner; the noise stretch (12 nV/rtHz) is missed at ss_hot. The
 residual ripple, the model's agreement and the sequencer's rows are not built
@@ -92,8 +92,8 @@ ripple settles in 15.04 periods from a preset charge (`make preset-charge`)
 and 15.24 periods after an `rrl_en` edge (`make restart-enable`), hand runs at
 tt on the schematic (`doc/notes/preset_charge.rst`).
 
-At tt the tone gain (59.97 dB) and the held gain (59.54 dB) are 0.43 dB
-apart; the cause is not established (`doc/notes/tone_gain_vs_held_gain.rst`).
+At tt the tone gain (59.70 dB) and the held gain (59.54 dB) agree within
+0.16 dB (`doc/notes/tone_gain_vs_held_gain.rst`).
 
 ### CPU of the whole-channel bench
 
@@ -104,12 +104,12 @@ runs at once on eight cores:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt seed 1 | tt seed 2 | tt seed 3 |
 |---|---|---|---|---|---|---|---|
-| loop on | 897 | 856 | 890 | 950 | 899 | 886 | 887 |
-| loop off | 238 | 225 | 232 | 233 | 226 | 247 | 231 |
+| loop on | 863 | 819 | 867 | 922 | 856 | 858 | 868 |
+| loop off | 207 | 196 | 213 | 219 | 205 | 208 | 210 |
 
-At tt this is 0.56 of the first cut's 2027 s on the same machine, not the
+At tt this is 0.53 of the first cut's 2027 s on the same machine, not the
 third that was aimed at; the attempts and where the steps go are in
-`doc/notes/channel_cpu_time.rst`. The bench's own cap is 60 minutes, three times its 19 minutes of CPU at tt.
+`doc/notes/channel_cpu_time.rst`. The bench's own cap is 60 minutes, over three times its 18 minutes of CPU at tt.
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
 RUN=folder`) from the tt channel run of the sign-off run above: `output.png`
