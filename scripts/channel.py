@@ -51,6 +51,12 @@ class BenchError(Exception):
     pass
 
 
+# the model's own failures: a block deck or the Icarus run
+from model import ModelError  # noqa: E402
+from model_params import ParameterError  # noqa: E402
+ModelFailure = (ModelError, ParameterError)
+
+
 def seconds(value):
     scale = {"": 1, "m": 1e-3, "u": 1e-6, "n": 1e-9}
     match = re.fullmatch(r"([0-9.]+)([mun]?)", value)
@@ -266,6 +272,19 @@ def preset_figures(folder, log, runs=PRESET_RUNS):
             "gate_diff_enable_mv": (gate["enable"] * 1e3, 4)}
 
 
+def model_error(root, folder, suppressed, floor, log):
+    """The model's suppression at this corner against the transistors', from block simulations made here."""
+    import model
+    import model_params
+    params = model_params.extract(folder / "model" / "blocks", header(root), log)
+    value, _ = model.channel_figures(folder / "model", params, log, floor)
+    if suppressed is None:
+        log("model_error_db omitted: the transistors give no suppression figure")
+        return None
+    log(f"model: suppression {value:.2f} dB against the transistors' {suppressed:.2f} dB")
+    return abs(value - suppressed)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the whole-channel bench and print its figures.")
     parser.add_argument("--root", type=Path, default=Path(__file__).resolve().parents[1])
@@ -294,7 +313,9 @@ def main(argv=None):
             prepare(root, template, folder, runs)
             simulate(folder, args.ngspice, args.minutes, log, runs)
             values = figures(folder, args.floor, log) if args.mode == "channel" else preset_figures(folder, log, runs)
-        except (BenchError, ValueError, OSError) as error:
+            if args.mode == "channel":
+                values["model_error_db"] = (model_error(root, folder, values["suppression_db"][0], args.floor, log), 2)
+        except (BenchError, ValueError, OSError, ModelFailure) as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)
             return 1

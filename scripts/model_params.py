@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model from block simulations at one corner and sample."""
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$", re.M)
+# the deck's own copies of models and cells, which the corner's header replaces
+OWN_INCLUDE = re.compile(r"^\s*\.include\s+\"?\S*(corner_\w+\.spice|build/netlist/\S+|spice/lacspin\w*\.spice)\"?\s*$",
+                         re.I)
+INCLUDE = re.compile(r"^(\s*\.include\s+)\"?([^\"\s]+)\"?\s*$", re.I)
+SUPPLY_PARAM = re.compile(r"^\s*\.param\s+(vddd?\s*=\s*[-+.\w]+\s*)+$", re.I)
+
+# block decks and the figures each must print
+DECKS = {
+    "gain": ("benches/gain.sp", ("gain_db", "bw_hz")),
+    "loop": ("benches/loop_rrl.sp", ("unity_in_phase_hz", "unity_quadrature_hz", "dc_i_db", "dc_q_db")),
+    "sense": ("benches/sense_chop.sp", ("chop_error_i_pa", "chop_error_q_pa", "xi_start", "xi_end",
+                                        "xi_start_cal", "xi_end_cal")),
+    "sense_gm": ("benches/leaf/rrl_sense.sp", ("gm_dc_ns",)),
+    "feedback": ("benches/leaf/stage1_gm.sp", ("gm_us", "full_scale_ua")),
+    "offset": ("benches/model/stage1_offset.sp", ("null_input_mv", "chopped_current_na")),
+    "plate": ("benches/plate.sp", ("offset_p1_uv", "offset_p2_uv", "offset_p3_uv", "offset_p4_uv", "hall_p1_uv",
+                                   "hall_p2_uv", "hall_p3_uv", "hall_p4_uv", "hall_ref_uv", "plate_drop_v")),
+}
+# sense_chop's calibration: 10 pA for 1 ms
+CAL_CURRENT = 10e-12
+CAL_TIME = 1e-3
+
+
+class ParameterError(Exception):
+    pass
+
+
+def deck_text(path, header):
+    """A block deck with the corner's header in place of its own models, cells and supplies."""
+    lines = Path(path).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if OWN_INCLUDE.match(line) or SUPPLY_PARAM.match(line):
+            continue
+        match = INCLUDE.match(line)
+        if match:
+            line = f'{match[1]}"{(Path(path).parent / match[2]).resolve()}"'
+        body.append(line)
+    return "\n".join([lines[0], header] + body) + "\n"
+
+
+def figures(text):
+    values = {}
+    for name, value in FIGURE.findall(text):
+        values.setdefault(name, float(value))
+    return values
+
+
+def run_deck(name, deck, needs, folder, header, ngspice="ngspice", minutes=10):
+    import channel
+    where = folder / name
+    where.mkdir(parents=True, exist_ok=True)
+    (where / "run.sp").write_text(deck_text(ROOT / deck, header))
+    (where / ".spiceinit").write_text(channel.spiceinit(ROOT))
+    with open(where / "run.log", "w") as output:
+        try:
+            code = subprocess.run([ngspice, "-b", "run.sp"], cwd=where, stdout=output, stderr=subprocess.STDOUT,
+                                  stdin=subprocess.DEVNULL, timeout=minutes * 60).returncode
+        except subprocess.TimeoutExpired:
+            raise ParameterError(f"{name}: ngspice ran past {minutes} minutes")
+    text = (where / "run.log").read_text(errors="replace")
+    error = channel.ERRORS.search(text)
+    if code != 0 or error:
+        raise ParameterError(f"{name}: ngspice exit {code}{', ' + error[0].strip() if error else ''} ({where})")
+    values = figures(text)
+    missing = [figure for figure in needs if figure not in values]
+    if missing:
+        raise ParameterError(f"{name}: no {', '.join(missing)} in {where / 'run.log'}")
+    return values
+
+
+def derive(blocks):
+    """Model parameters from the block figures; every one is named after the model's parameter."""
+    gain, loop, sense = blocks["gain"], blocks["loop"], blocks["sense"]
+    feedback, offset, plate = blocks["feedback"], blocks["offset"], blocks["plate"]
+    params = {}
+
+    # closed-loop gain and its pole, from the -X dB point that the gain deck measures at 57 dB
+    params["GAIN"] = 10 ** (gain["gain_db"] / 20)
+    ratio = params["GAIN"] / 10 ** (57 / 20)
+    if ratio <= 1:
+        raise ParameterError(f"gain {gain['gain_db']:.3f} dB is not above the 57 dB that sets bw_hz")
+    params["F_CLOSED"] = gain["bw_hz"] / math.sqrt(ratio ** 2 - 1)
+
+    # sense and feedback transconductors, integrator capacitance per side from the calibration drift
+    params["GM_S"] = blocks["sense_gm"]["gm_dc_ns"] * 1e-9
+    params["GM_FB"] = feedback["gm_us"] * 1e-6
+    params["I_FB_MAX"] = feedback["full_scale_ua"] * 1e-6
+    drift = abs((sense["xi_end_cal"] - sense["xi_start_cal"]) - (sense["xi_end"] - sense["xi_start"]))
+    if drift <= 0:
+        raise ParameterError("sense_chop's calibration run shows no drift")
+    params["C_INT"] = 2 * CAL_CURRENT * CAL_TIME / drift
+    params["I_ERR_I"] = sense["chop_error_i_pa"] * 1e-12
+    params["I_ERR_Q"] = sense["chop_error_q_pa"] * 1e-12
+
+    # each path's unity gain fu = gm_s G gm_fb / (2 pi gm1 C_int) gives gm1, its DC gain the integrator's
+    for path, unity, dc in (("I", "unity_in_phase_hz", "dc_i_db"), ("Q", "unity_quadrature_hz", "dc_q_db")):
+        if loop[unity] <= 0:
+            raise ParameterError(f"loop_rrl's {unity} is {loop[unity]}")
+        params[f"GM1_{path}"] = (params["GM_S"] * params["GAIN"] * params["GM_FB"]
+                                 / (2 * math.pi * loop[unity] * params["C_INT"]))
+        params[f"A_INT_{path}"] = 10 ** (loop[dc] / 20)
+
+    # first stage's chopped offset as the feedback current that cancels it
+    params["I_OS1"] = params["GM_FB"] * offset["null_input_mv"] * 1e-3
+
+    # plate: read voltage of each phase without the Hall effect, and its Hall voltage at the tone's peak
+    for phase in range(1, 5):
+        params[f"OFFSET_P{phase}"] = plate[f"offset_p{phase}_uv"] * 1e-6
+        params[f"HALL_P{phase}"] = plate[f"hall_p{phase}_uv"] * 1e-6
+    params["HALL_REF"] = plate["hall_ref_uv"] * 1e-6
+    params["PLATE_V"] = plate["plate_drop_v"]
+    return params
+
+
+def extract(folder, header, log, decks=DECKS, ngspice="ngspice"):
+    blocks = {}
+    for name, (deck, needs) in decks.items():
+        blocks[name] = run_deck(name, deck, needs, folder, header, ngspice)
+        log(f"model block {name}: " + ", ".join(f"{figure} {blocks[name][figure]:.6g}" for figure in needs))
+    params = derive(blocks)
+    log("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in params.items()))
+    return params
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/model_params"))
+    args = parser.parse_args(argv)
+    import channel
+    folder = Path(args.out).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        params = extract(folder, channel.header(ROOT), print)
+    except ParameterError as error:
+        print(f"model_params: {error}", file=sys.stderr)
+        return 1
+    for name, value in params.items():
+        print(f"{name.lower()} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
