@@ -8,7 +8,8 @@ PYTHON  ?= python3
 PYTHON_EXE ?= python3
 CORNER  ?= tt
 
-.PHONY: all setup netlists seq layout layout-png channel leaf sense-error plots test clean preset-charge restart-enable crossings
+.PHONY: all setup netlists seq layout layout-png channel leaf sense-error plots test clean preset-charge restart-enable crossings \
+        seq-bench seq-reset seq-flow
 
 all: netlists seq layout
 
@@ -97,3 +98,10 @@ crossings: all
 # the loop enabled 500 us after a loop-off start, through the sequencer's settle restart, at tt
 restart-enable: all
 	$(PYTHON) scripts/channel.py --mode restart --corner $(CORNER) --minutes 60
+
+# sequencer in Icarus: the self-checking bench against its reference model, and the reset test
+seq-bench:
+	$(PYTHON) benches/seq/run.py seq_bench
+
+seq-reset:
+	$(PYTHON) benches/seq/run.py seq_reset
