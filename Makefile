@@ -105,3 +105,7 @@ seq-bench:
 
 seq-reset:
 	$(PYTHON) benches/seq/run.py seq_reset
+
+# sequencer through the kit's stock OpenROAD flow, in build/seq_flow
+seq-flow:
+	$(PYTHON) flow/seq/seq_flow.py
