@@ -80,7 +80,52 @@ module lacspin_seq_ref (
         span(Q, 98, 34);        // P4 and P1
         span(C2, 2, 34);        // P1
         span(C2, 66, 98);       // P3
+
+        check_table;
     end
+
+    // phase table: carriers {c, q, c2} of P4 down to P1
+    localparam logic [11:0] CARRIERS = {3'b010, 3'b001, 3'b100, 3'b111};
+
+    // The edge table must give each phase its own bias, read and carriers mid-phase, close the
+    // read switches at slot 1, keep them open across every bias edge, move one bias switch at a
+    // time on a falling edge, and never short a contact.
+    task automatic check_table;
+        int middle;
+        int previous;
+        int moves;
+        for (int phase = 0; phase < 4; phase++) begin
+            middle = 2 * (16 * phase + 8);
+            for (int state = 0; state < 4; state++)
+                if (pattern[B1 + state][middle] != (state == phase)
+                        || pattern[R1 + state][middle] != (state == phase))
+                    $fatal(1, "edge table: P%0d has the wrong bias or read state", phase + 1);
+            if ({pattern[C][middle], pattern[Q][middle], pattern[C2][middle]} != CARRIERS[3 * phase +: 3])
+                $fatal(1, "edge table: P%0d has the wrong carriers", phase + 1);
+            if (pattern[R1 + phase][2 * (16 * phase)] || !pattern[R1 + phase][2 * (16 * phase + 1)])
+                $fatal(1, "edge table: P%0d is not read from slot 1", phase + 1);
+        end
+        for (int half = 0; half < HALVES; half++) begin
+            previous = (half + HALVES - 1) % HALVES;
+            if (pattern[B1][half] && pattern[B2][half] || pattern[B3][half] && pattern[B4][half]
+                    || !(pattern[B1][half] || pattern[B2][half] || pattern[B3][half] || pattern[B4][half]))
+                $fatal(1, "edge table: contact shorted or open at half tick %0d", half);
+            moves = 0;
+            for (int state = 0; state < 4; state++)
+                if (pattern[B1 + state][half] != pattern[B1 + state][previous]) begin
+                    moves++;
+                    if (half % 2 == 0)
+                        $fatal(1, "edge table: bias edge on a rising edge at half tick %0d", half);
+                    if (pattern[R1][half] || pattern[R2][half] || pattern[R3][half] || pattern[R4][half])
+                        $fatal(1, "edge table: a read switch is on at the bias edge at half tick %0d", half);
+                end
+            if (moves > 1)
+                $fatal(1, "edge table: %0d bias switches move at half tick %0d", moves, half);
+            for (int row = R1; row < ROWS; row++)
+                if (pattern[row][half] != pattern[row][previous] && half % 2 == 1)
+                    $fatal(1, "edge table: read or carrier edge on a falling edge at half tick %0d", half);
+        end
+    endtask
 
     // edge count since the counter's tick 0; negative while reset holds the sequencer
     int  count;
@@ -128,7 +173,7 @@ module lacspin_seq_ref (
     always @(posedge clk) if (rst_n) begin : rising
         logic request;
 
-        // synchronised rrl_en as it stands before this edge
+        // synchronised rrl_en as it stands previous this edge
         request = enable_seen[ENABLE_SYNC_EDGES-1];
 
         since_reset = since_reset + 1;
