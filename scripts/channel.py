@@ -54,7 +54,6 @@ class BenchError(Exception):
 # the model's own failures: a block deck or the Icarus run
 from model import ModelError  # noqa: E402
 from model_params import ParameterError  # noqa: E402
-ModelFailure = (ModelError, ParameterError)
 
 
 def seconds(value):
@@ -295,6 +294,8 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER") or "tt")
     parser.add_argument("--ngspice", default="ngspice")
     parser.add_argument("--minutes", type=float, default=30)
+    parser.add_argument("--no-model", action="store_true",
+                        help="leave out the model's block decks and run, and so model_error_db")
     parser.add_argument("--floor", type=float, default=FLOOR, help="loop-off magnitude a quadrature needs to be judged, V")
     args = parser.parse_args(argv)
 
@@ -313,9 +314,9 @@ def main(argv=None):
             prepare(root, template, folder, runs)
             simulate(folder, args.ngspice, args.minutes, log, runs)
             values = figures(folder, args.floor, log) if args.mode == "channel" else preset_figures(folder, log, runs)
-            if args.mode == "channel":
+            if args.mode == "channel" and not args.no_model:
                 values["model_error_db"] = (model_error(root, folder, values["suppression_db"][0], args.floor, log), 2)
-        except (BenchError, ValueError, OSError, ModelFailure) as error:
+        except (BenchError, ValueError, OSError, ModelError, ParameterError) as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)
             return 1

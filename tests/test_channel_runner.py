@@ -48,7 +48,7 @@ def bench(tmp_path):
         environment.update(PATH=f"{tools}:{environment['PATH']}", FAKE_NGSPICE=mode,
                            SIGNOFF_DIR=str(folder or tmp_path / "run"))
         extra = ["--mode", "preset"] if preset else ["--mode", "restart"] if restart else []
-        done = subprocess.run([sys.executable, str(ROOT / "scripts/channel.py"), "--root", str(root)] + extra,
+        done = subprocess.run([sys.executable, str(ROOT / "scripts/channel.py"), "--root", str(root), "--no-model"] + extra,
                               capture_output=True, text=True, env=environment, timeout=60)
         figures = {}
         for line in done.stdout.splitlines():
