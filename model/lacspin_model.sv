@@ -12,8 +12,11 @@ module lacspin_model #(
     // signal path
     parameter real GAIN        = 1000.0,   // closed-loop gain at 1 kHz, (Cin/Cfb) T / (1 + T)
     parameter real F_CLOSED    = 50e3,     // closed-loop bandwidth, Hz
+    parameter real F_BLANKED   = 300e3,    // the same while the read switches are open and Cin floats, Hz
     parameter real I_OS1       = 0.0,      // first stage's chopped offset as a current at the folded nodes, A
     parameter real OUT_MAX     = 1.8,      // differential output swing, V
+    parameter real V_BLANK_90  = 0.0,      // held input's step while the bias turns 90 degrees, V
+    parameter real V_BLANK_180 = 0.0,      // the same at a 180-degree boundary, V
 
     // ripple loop
     parameter real GM_S        = 9.5e-9,   // sense transconductance, S
@@ -116,6 +119,8 @@ module lacspin_model #(
     real v_int_i, v_int_q, i_sense_i, i_sense_q, i_fb_i, i_fb_q;
     real noise_spun, noise_post, vcm;
     real cs, qs, c2s;
+    logic reading = 1'b0;
+    integer last_read = 1;
 
     initial begin
         v_read = 0.0; v_stored = 0.0; v_out = 0.0;
@@ -132,11 +137,15 @@ module lacspin_model #(
         qs  = q  ? 1.0 : -1.0;
         c2s = c2 ? 1.0 : -1.0;
 
-        // plate read through the active read switch, held while all are open
+        // plate read through the active read switch, held while all are open; the bias turning
+        // under the open switches couples a step onto the held input, taken at the read-open edge
         if      (r1) v_read = plate_b - plate_d;
         else if (r2) v_read = plate_d - plate_b;
         else if (r3) v_read = plate_a - plate_c;
         else if (r4) v_read = plate_c - plate_a;
+        else if (reading) v_read += (last_read == 1 || last_read == 3) ? V_BLANK_180 : V_BLANK_90;
+        reading = r1 || r2 || r3 || r4;
+        if (reading) last_read = r1 ? 1 : r2 ? 2 : r3 ? 3 : 4;
 
         // input capacitors: the settle ties hold the input nodes at VCM while Cin takes the plate
         if (tie) v_stored = v_read;
@@ -147,10 +156,10 @@ module lacspin_model #(
         noise_post = (VN_POST > 0.0) ? white(VN_POST) + flicker(1, VN_POST, FC_POST) : 0.0;
         error = v_in + noise_spun + (I_OS1 - i_fb_i) / GM1_I - c2s * i_fb_q / GM1_Q;
 
-        // amplifier: demodulated by c, one closed-loop pole; with the feedback chopper open the
-        // output is not modelled and rests at zero
+        // amplifier: demodulated by c, one closed-loop pole, faster while Cin floats and the
+        // feedback factor rises; with the feedback chopper open the output is not modelled and rests at zero
         target = (fa || fb) ? GAIN * (cs * error + noise_post) : 0.0;
-        v_out += (target - v_out) * (1.0 - $exp(-2.0 * PI * F_CLOSED * DT));
+        v_out += (target - v_out) * (1.0 - $exp(-2.0 * PI * (reading ? F_CLOSED : F_BLANKED) * DT));
         v_out = clamp(v_out, OUT_MAX);
 
         // ripple loop: sense choppers, Miller integrators with finite DC gain, feedback transconductors

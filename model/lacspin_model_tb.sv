@@ -26,6 +26,7 @@ module lacspin_model_tb;
 
     // model parameters, passed through
     parameter real GAIN = 1000.0, F_CLOSED = 50e3, I_OS1 = 0.0, OUT_MAX = 1.8;
+    parameter real V_BLANK_90 = 0.0, V_BLANK_180 = 0.0, F_BLANKED = 300e3;
     parameter real GM_S = 9.5e-9, GM_FB = 2.2e-6, C_INT = 20e-12, GM1_I = 1e-3, GM1_Q = 1e-3;
     parameter real A_INT_I = 1e5, A_INT_Q = 1e5, I_ERR_I = 0.0, I_ERR_Q = 0.0, I_FB_MAX = 2.1e-6;
     parameter real VN_SPUN = 0.0, FC_SPUN = 0.0, VN_POST = 0.0, FC_POST = 0.0;
@@ -47,6 +48,7 @@ module lacspin_model_tb;
 
     lacspin_model #(
         .GAIN(GAIN), .F_CLOSED(F_CLOSED), .I_OS1(I_OS1), .OUT_MAX(OUT_MAX),
+        .V_BLANK_90(V_BLANK_90), .V_BLANK_180(V_BLANK_180), .F_BLANKED(F_BLANKED),
         .GM_S(GM_S), .GM_FB(GM_FB), .C_INT(C_INT), .GM1_I(GM1_I), .GM1_Q(GM1_Q),
         .A_INT_I(A_INT_I), .A_INT_Q(A_INT_Q), .I_ERR_I(I_ERR_I), .I_ERR_Q(I_ERR_Q), .I_FB_MAX(I_FB_MAX),
         .VN_SPUN(VN_SPUN), .FC_SPUN(FC_SPUN), .VN_POST(VN_POST), .FC_POST(FC_POST), .SEED(SEED),

@@ -275,7 +275,7 @@ def model_error(root, folder, suppressed, floor, log):
     """The model's suppression at this corner against the transistors', from block simulations made here."""
     import model
     import model_params
-    params = model_params.extract(folder / "model" / "blocks", header(root), log)
+    params = model_params.extract(folder / "model" / "blocks", header(root), log, core=True)
     value, _ = model.channel_figures(folder / "model", params, log, floor)
     if suppressed is None:
         log("model_error_db omitted: the transistors give no suppression figure")

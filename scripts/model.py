@@ -24,7 +24,27 @@ class ModelError(Exception):
 
 
 def run(folder, params, bench, iverilog="iverilog", vvp="vvp"):
-    """One model run; params and bench are the testbench's parameters by name."""
+    """One model run measured as a channel run; params and bench are the testbench's parameters by name."""
+    simulate(folder, params, bench, iverilog, vvp)
+    try:
+        return measure.load_channel_run(Path(folder) / DATA, bench["TSTOP_US"] * 1e-6)
+    except ValueError as error:
+        raise ModelError(str(error))
+
+
+def record(folder, params, bench):
+    """Time, output and carrier of a model run of any length."""
+    simulate(folder, params, bench)
+    try:
+        t, values = measure.read_wrdata(Path(folder) / DATA, len(measure.CHANNEL_VECTORS))
+    except ValueError as error:
+        raise ModelError(str(error))
+    if t[-1] < bench["TSTOP_US"] * 1e-6 * (1 - 1e-4):
+        raise ModelError(f"the model's record ends at {t[-1]:.6g} s")
+    return t, values[0], values[2]
+
+
+def simulate(folder, params, bench, iverilog="iverilog", vvp="vvp"):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / DATA).unlink(missing_ok=True)
@@ -43,10 +63,6 @@ def run(folder, params, bench, iverilog="iverilog", vvp="vvp"):
     text = (folder / "model.log").read_text(errors="replace")
     if "model run ends" not in text or "error" in text.lower():
         raise ModelError(f"the model run did not end cleanly ({folder / 'model.log'})")
-    try:
-        return measure.load_channel_run(folder / DATA, bench["TSTOP_US"] * 1e-6)
-    except ValueError as error:
-        raise ModelError(str(error))
 
 
 def channel_figures(folder, params, log, floor):

@@ -4,6 +4,7 @@ import argparse
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -27,9 +28,15 @@ DECKS = {
     "sense_gm": ("benches/leaf/rrl_sense.sp", ("gm_dc_ns",)),
     "feedback": ("benches/leaf/stage1_gm.sp", ("gm_us", "full_scale_ua")),
     "offset": ("benches/model/stage1_offset.sp", ("null_input_mv", "chopped_current_na")),
+    "blank": ("benches/model/loop_blank.sp", ("blank_unity_hz",)),
     "plate": ("benches/plate.sp", ("offset_p1_uv", "offset_p2_uv", "offset_p3_uv", "offset_p4_uv", "hall_p1_uv",
                                    "hall_p2_uv", "hall_p3_uv", "hall_p4_uv", "hall_ref_uv", "plate_drop_v")),
 }
+# short loop-off transient of the whole channel, and the model's run that matches it
+CORE = {"core": ("benches/model/core_blank.sp", ("core_blank_done",))}
+CORE_DATA = "core_blank.dat"
+CORE_RUN = {"RRL_EN": 0, "TSTOP_US": 450.0, "RELEASE_DEG": 0.0}
+SPIN_PERIOD = 100e-6
 # sense_chop's calibration: 10 pA for 1 ms
 CAL_CURRENT = 10e-12
 CAL_TIME = 1e-3
@@ -66,6 +73,12 @@ def run_deck(name, deck, needs, folder, header, ngspice="ngspice", minutes=10):
     where.mkdir(parents=True, exist_ok=True)
     (where / "run.sp").write_text(deck_text(ROOT / deck, header))
     (where / ".spiceinit").write_text(channel.spiceinit(ROOT))
+    # ngspice lower-cases the d_cosim path, so the sequencer goes beside the deck
+    if "lacspin_seq_cosim.vvp" in (where / "run.sp").read_text():
+        vvp = ROOT / "build/rtl/lacspin_seq_cosim.vvp"
+        if not vvp.is_file():
+            raise ParameterError(f"{vvp} is missing: build it with make seq")
+        shutil.copyfile(vvp, where / vvp.name)
     with open(where / "run.log", "w") as output:
         try:
             code = subprocess.run([ngspice, "-b", "run.sp"], cwd=where, stdout=output, stderr=subprocess.STDOUT,
@@ -124,15 +137,80 @@ def derive(blocks):
         params[f"HALL_P{phase}"] = plate[f"hall_p{phase}_uv"] * 1e-6
     params["HALL_REF"] = plate["hall_ref_uv"] * 1e-6
     params["PLATE_V"] = plate["plate_drop_v"]
+
+    # closed-loop pole while the read switches are open, from the amplifier's loop with Cin floating
+    params["F_BLANKED"] = blocks["blank"]["blank_unity_hz"]
     return params
 
 
-def extract(folder, header, log, decks=DECKS, ngspice="ngspice"):
+def shape(t, v, t_p1, period=SPIN_PERIOD):
+    """Mean of v in each of the 64 ticks of the spin period that ends at t_p1."""
+    import numpy as np
+    edges = t_p1 - period + period / 64 * np.arange(65)
+    if t[0] > edges[0] or t[-1] < edges[-1]:
+        raise ParameterError(f"the record does not hold the period {edges[0]:.6g} to {edges[-1]:.6g} s")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (t >= start) & (t < stop)
+        if inside.sum() < 2:
+            raise ParameterError(f"fewer than two points between {start:.6g} and {stop:.6g} s")
+        means.append(float(v[inside].mean()))
+    return np.array(means)
+
+
+def fit_core(params, transistor, modelled, log):
+    """First-stage offset and blanking steps that make the model's loop-off period match the transistors'.
+
+    Both shapes are 64 tick means of one loop-off period without the Hall tone, the model's taken
+    with no offset and no step. A phase is read up to tick 11 (180-degree boundary) or 13 (90) and
+    blanked to tick 15; the settled read level gives the offset, and the change while blanked the
+    step, each in the read polarity, so c's sign (+ + - -) is taken out.
+    """
+    difference = transistor - modelled
+    read_end = [11, 13, 11, 13]
+    sign = [1, 1, -1, -1]
+    level = [difference[16 * k + read_end[k]] for k in range(4)]
+    jump = [difference[16 * k + 15] - level[k] for k in range(4)]
+    offset = sum(s * x for s, x in zip(sign, level)) / 4 / params["GAIN"]
+    fitted = dict(params)
+    fitted["I_OS1"] = params["I_OS1"] + offset * params["GM1_I"]
+    fitted["V_BLANK_180"] = (jump[0] - jump[2]) / 2 / params["GAIN"]
+    fitted["V_BLANK_90"] = (jump[1] - jump[3]) / 2 / params["GAIN"]
+    quadrature = (level[0] - level[1] - level[2] + level[3]) / 4
+    log(f"model core fit: in-phase offset {offset * 1e6:+.3f} uV, blanking steps {fitted['V_BLANK_180'] * 1e6:+.3f} uV "
+        f"(180) and {fitted['V_BLANK_90'] * 1e6:+.3f} uV (90), quadrature left {quadrature * 1e3:+.3f} mV at the output")
+    return fitted
+
+
+def core_shapes(folder, params):
+    """The transistors' and the model's loop-off period from core_blank's record."""
+    import numpy as np
+    import measure
+    import model
+    data = folder / "core" / CORE_DATA
+    try:
+        table = np.loadtxt(data)
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"{data}: {error}")
+    if table.ndim != 2 or table.shape[1] != 3:
+        raise ParameterError(f"{data} does not hold time, output and carrier")
+    t_p1 = measure.carrier_p1(table[:, 0], table[:, 2], check_periods=2)
+    quiet = {name: value for name, value in params.items() if name not in model.NOISE}
+    quiet.update(HALL_P1=0.0, HALL_P2=0.0, HALL_P3=0.0, HALL_P4=0.0, HALL_REF=0.0, V_BLANK_180=0.0, V_BLANK_90=0.0)
+    t, vout, _ = model.record(folder / "core_model", quiet, CORE_RUN)
+    return shape(table[:, 0], table[:, 1], t_p1), shape(t, vout, t_p1)
+
+
+def extract(folder, header, log, decks=DECKS, ngspice="ngspice", core=False):
+    """Model parameters; with core, the offset and blanking steps come from a loop-off core transient."""
     blocks = {}
-    for name, (deck, needs) in decks.items():
+    for name, (deck, needs) in {**decks, **(CORE if core else {})}.items():
         blocks[name] = run_deck(name, deck, needs, folder, header, ngspice)
         log(f"model block {name}: " + ", ".join(f"{figure} {blocks[name][figure]:.6g}" for figure in needs))
     params = derive(blocks)
+    params.update(V_BLANK_180=0.0, V_BLANK_90=0.0)
+    if core:
+        params = fit_core(params, *core_shapes(folder, params), log)
     log("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in params.items()))
     return params
 

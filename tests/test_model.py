@@ -21,6 +21,7 @@ def blocks(**changes):
         "sense_gm": {"gm_dc_ns": 10.0},
         "feedback": {"gm_us": 2.0, "full_scale_ua": 2.5},
         "offset": {"null_input_mv": 1.0, "chopped_current_na": 5.0},
+        "blank": {"blank_unity_hz": 300e3},
         "plate": {"offset_p1_uv": -2600.0, "offset_p2_uv": -2500.0, "offset_p3_uv": -2600.0, "offset_p4_uv": -2500.0,
                   "hall_p1_uv": 700.0, "hall_p2_uv": 700.0, "hall_p3_uv": -700.0, "hall_p4_uv": -700.0,
                   "hall_ref_uv": 700.0, "plate_drop_v": 0.66},
@@ -43,6 +44,39 @@ def test_derive_known_values():
     assert params["I_ERR_I"] == pytest.approx(3e-12) and params["I_ERR_Q"] == pytest.approx(-5e-12)
     assert params["I_OS1"] == pytest.approx(2e-9)
     assert params["OFFSET_P2"] == pytest.approx(-2.5e-3) and params["HALL_P3"] == pytest.approx(-700e-6)
+    assert params["F_BLANKED"] == pytest.approx(300e3)
+
+
+def test_fit_core_recovers_offset_and_steps():
+    import numpy as np
+    params = model_params.derive(blocks())
+    modelled = np.linspace(-0.1, 0.1, 64)
+    offset, step_180, step_90 = 17e-6, 1.8e-6, -1.2e-6
+    carrier = np.repeat([1, 1, -1, -1], 16)
+    transistor = modelled + carrier * 1000 * offset
+    for phase, (first, step) in enumerate(((12, step_180), (14, step_90), (12, step_180), (14, step_90))):
+        transistor[16 * phase + first:16 * phase + 16] += carrier[16 * phase] * 1000 * step
+    fitted = model_params.fit_core(params, transistor, modelled, lambda line: None)
+    assert fitted["I_OS1"] - params["I_OS1"] == pytest.approx(offset * params["GM1_I"], rel=1e-6)
+    assert fitted["V_BLANK_180"] == pytest.approx(step_180, rel=1e-6)
+    assert fitted["V_BLANK_90"] == pytest.approx(step_90, rel=1e-6)
+    # the steps swapped between the boundaries come back swapped
+    swapped = modelled + carrier * 1000 * offset
+    for phase, (first, step) in enumerate(((12, step_90), (14, step_180), (12, step_90), (14, step_180))):
+        swapped[16 * phase + first:16 * phase + 16] += carrier[16 * phase] * 1000 * step
+    refitted = model_params.fit_core(params, swapped, modelled, lambda line: None)
+    assert refitted["V_BLANK_180"] == pytest.approx(step_90, rel=1e-6)
+
+
+def test_shape_means_each_tick():
+    import numpy as np
+    t = np.linspace(0, 200e-6, 20001)
+    v = np.floor((t % 100e-6) / (100e-6 / 64))
+    means = model_params.shape(t, v, 150e-6)
+    assert means[0] == pytest.approx(32, abs=0.05) and means[31] == pytest.approx(63, abs=0.05)
+    assert means[32] == pytest.approx(0, abs=0.05)
+    with pytest.raises(model_params.ParameterError):
+        model_params.shape(t, v, 250e-6)
 
 
 def test_derive_follows_each_input():
