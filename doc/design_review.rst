@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work, and the review's findings were
 fixed in the plan. A second reading of the plan raised three more cases (S1 to
 S3 below), the first whole-channel runs found two more (T1, T2), the review of
-the first landing found nine (F1 to F9), and drawing and closing the corners
-found the rest (P1, X1, X2, C1, C2). This table records each case, what was built for
+the first landing found nine (F1 to F9), drawing and closing the corners
+found five (P1, X1, X2, C1, C2), and the sequencer's checks and the model found
+the rest (Q1, Q2, M1, M2). This table records each case, what was built for
 it, and the run that covers it. Unless a row says otherwise, figures come from
 the sign-off run of the current design (``signoff run signoff/lacspin.toml`` through ``.ci/run`` in a clean clone),
 with ``stage1`` extracted from its layout and the other blocks schematics with
@@ -128,7 +129,7 @@ low is cosmetic or bench-only.
      - After a long time with ``rrl_en`` low the loop lacks range when enabled.
      - high
      - A rising ``rrl_en`` restarts the whole settle sequence; the pseudo-resistors now sit across Cfb, so the input nodes no longer charge towards minus the offset while the loop is off.
-     - ``make preset-charge``: from a 10 mV preset the ties leave 1.8 uV and the ripple settles in 15.04 periods at tt; ``make restart-enable``: 15.24 periods after the ``rrl_en`` edge (hand runs, schematic; ``doc/notes/preset_charge.rst``); the committed sequencer bench is pending
+     - ``make preset-charge``: from a 10 mV preset the ties leave 1.8 uV and the ripple settles in 15.04 periods at tt; ``make restart-enable``: 15.24 periods after the ``rrl_en`` edge (hand runs, schematic; ``doc/notes/preset_charge.rst``); ``seq_bench``: restart, release and disable at the P1 read-close edge, 0 failures
    * - S3
      - The residual row varies only the offset the loop removes.
      - high
@@ -214,3 +215,23 @@ low is cosmetic or bench-only.
      - medium
      - None yet (pending ``input_node_dc``).
      - ``benches/preset/long_disabled.sp`` with and without rshunt
+   * - Q1
+     - A read or bias edge one slot off, or a carrier decoded from the wrong counter bit, passes the channel benches unseen.
+     - medium
+     - Self-checking bench around a reference model built from the edge table, apart from the RTL; planted fault ``seq_read_open_late``.
+     - ``seq_bench``: 0 failures over 26 periods with three resets, the settle release and ``rrl_en`` both ways (98 with the fault); ``seq_reset``: no unknown output in eight reset cases
+   * - Q2
+     - Synthesis splits or drops the ``en`` register, or leaves the half-period path to the falling-edge bias flops untimed.
+     - medium
+     - The flow script fails unless ``en`` is one flip-flop and exactly four flops load on the falling edge; timing read one corner at a time with a 5% derate.
+     - ``seq_flow``: no route violation, hold slack 0.294 ns (slow) and 0.124 ns (fast)
+   * - M1
+     - The model with only DC offsets predicts 72.0 dB of suppression at tt against the transistors' 47.37 dB.
+     - high
+     - The model holds a blanking step and settles on a faster pole while Cin floats; the first stage's offset and the steps are fitted to a short loop-off core transient (``core_blank``), the pole comes from ``loop_blank``.
+     - ``channel``'s ``model_error_db`` (0.85 dB at tt in a hand run); note ``doc/notes/model_blanking_step.rst``
+   * - M2
+     - The sense sinks wired after the in-phase chopper, so the common-mode trim's mismatch reaches the integrator unchopped.
+     - medium
+     - Planted circuit fault ``tests/faults/sense_trim_after_chopper.patch``, aimed at the ``residual`` bench.
+     - ``residual`` (30 seeds at tt and the four corners)

@@ -32,6 +32,9 @@ DECKS = {
     "plate": ("benches/plate.sp", ("offset_p1_uv", "offset_p2_uv", "offset_p3_uv", "offset_p4_uv", "hall_p1_uv",
                                    "hall_p2_uv", "hall_p3_uv", "hall_p4_uv", "hall_ref_uv", "plate_drop_v")),
 }
+MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
+# decks of the whole held amplifier
+HELD = ("gain", "loop", "blank")
 # short loop-off transient of the whole channel, and the model's run that matches it
 CORE = {"core": ("benches/model/core_blank.sp", ("core_blank_done",))}
 CORE_DATA = "core_blank.dat"
@@ -201,11 +204,40 @@ def core_shapes(folder, params):
     return shape(table[:, 0], table[:, 1], t_p1), shape(t, vout, t_p1)
 
 
-def extract(folder, header, log, decks=DECKS, ngspice="ngspice", core=False):
-    """Model parameters; with core, the offset and blanking steps come from a loop-off core transient."""
+def nominal_header(header, folder):
+    """The header with the kit's mismatch sections swapped for their nominal ones.
+
+    The held benches of the whole amplifier have no operating point with mismatch, because the
+    input nodes rest on leakage (signoff/pending, input_node_dc), so a mismatch sample takes the
+    closed-loop gain and the loop's unity gain from the nominal models of its corner.
+    """
+    signoff = os.environ.get("SIGNOFF_HEADER")
+    if not signoff:
+        return header
+    path = Path(signoff).resolve()
+    text = path.read_text()
+    nominal = MISMATCH_SECTION.sub(r"\1", text)
+    folder.mkdir(parents=True, exist_ok=True)
+    copy = (folder / "header_nominal.spice").resolve()
+    copy.write_text(nominal)
+    if f'"{path}"' not in header:
+        raise ParameterError(f"the header does not include {path}")
+    return header.replace(f'"{path}"', f'"{copy}"')
+
+
+def extract(folder, header, log, decks=DECKS, ngspice="ngspice", core=False, nominal=None):
+    """Model parameters; with core, the offset and blanking steps come from a loop-off core transient.
+
+    Decks named in nominal run with the header of the corner's nominal models.
+    """
     blocks = {}
+    nominal = set(nominal or ())
+    plain = nominal_header(header, folder) if nominal else header
     for name, (deck, needs) in {**decks, **(CORE if core else {})}.items():
-        blocks[name] = run_deck(name, deck, needs, folder, header, ngspice)
+        if name in nominal:
+            log(f"model block {name}: nominal models of the corner, since its held bench has no operating point "
+                "with mismatch")
+        blocks[name] = run_deck(name, deck, needs, folder, plain if name in nominal else header, ngspice)
         log(f"model block {name}: " + ", ".join(f"{figure} {blocks[name][figure]:.6g}" for figure in needs))
     params = derive(blocks)
     params.update(V_BLANK_180=0.0, V_BLANK_90=0.0)

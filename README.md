@@ -132,6 +132,8 @@ The design review and the runs that cover each of its cases are in
 | one level shifter for each control | one for each of the sequencer's 15 outputs, complements made at 3.3 V by `inv_hv` | fewer level-shifter latches for the transient to resolve |
 | a rising `rrl_en` applied at the next P1 read-close edge | it restarts the whole settle sequence first | the second review's case 2 |
 | loop-off run released like the loop-on run | released at a zero crossing of the tone | the second review's case 1 |
+| the model's plate pins as real values | `plate_a` to `plate_d` are the contact voltages into the model, and a `bias` output tells a plate model which contacts to drive | a real-valued net carries one value, not a voltage and a current |
+| the model's offsets from the plan's three sources | also a blanking step and the chopped offset that the clock's charge leaves, fitted to a short loop-off core transient, and a faster pole while Cin floats | without them the model read 72.0 dB of suppression at tt against 47.37 (`doc/notes/model_blanking_step.rst`) |
 
 `lacspin_analog` keeps the joins that `lacspin_core` closes (feedback input,
 the two common-mode loops, the two feedback transconductors' inputs, each
@@ -161,6 +163,9 @@ needs:
 - The IHP SG13G2 kit under `PDK_ROOT` (default `/opt/pdk`).
 - Magic for the layout; `make all` draws `stage1` and extracts it with
   `signoff extract`.
+- OpenROAD and the OpenROAD flow scripts under `FLOW_HOME` with the
+  ihp-sg13g2 platform, and Yosys with `read_slang`, for the sequencer's flow
+  (`seq_flow`, `make seq-flow`).
 - ngspice 45 with XSPICE and its `ivlng` library for d_cosim, and Icarus
   Verilog 13 built with libvvp. Debian's ngspice may lack `ivlng`; the
   machine's own build has it.
@@ -173,8 +178,10 @@ needs:
 | `layout/` | Magic script that draws stage1 with the kit's generators, the EXTBlock fix for its rppd, the finger merge for simulation |
 | `spice/` | `lacspin_core` (analog part, control drivers), `lacspin` (core and sequencer), the d_cosim wrapper |
 | `rtl/` | `lacspin_seq` and its d_cosim wrapper |
-| `benches/` | ngspice decks under the locked bench names, the plate model, leaf benches |
-| `scripts/` | channel runner and measurements, plate phase and spin checks, noise grouping and estimate, sense error spread, plots, layout picture, setup |
+| `model/` | the real-number model `lacspin_model` (it runs `lacspin_seq` itself) and its channel bench |
+| `flow/` | the sequencer's OpenROAD flow configuration, constraints and timing report |
+| `benches/` | ngspice decks under the locked bench names, the plate model, leaf benches; `benches/model/` the block decks that only the model needs; `benches/seq/` the sequencer's Icarus bench, reference model and reset test |
+| `scripts/` | channel runner and measurements, the model's parameters, runs and residual bench, plate phase and spin checks, noise grouping and estimate, sense error spread, plots, layout picture, setup |
 | `signoff/` | the project's configuration, stage1's layout configuration, the locked limits (a copy) and the pending list |
 | `tests/` | unit tests, test inputs in `tests/cases/`, the planted circuit and layout faults in `tests/faults/` |
 | `doc/` | block ports, design review, design notes, plots |
