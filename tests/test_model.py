@@ -188,6 +188,20 @@ def test_garbled_parameter_fails(tmp_path):
 
 
 def test_residual_refers_to_the_plate(tmp_path, monkeypatch):
-    monkeypatch.setattr(model_params, "extract", lambda folder, header, log: quiet_params(I_ERR_I=100e-12))
+    monkeypatch.setattr(model_params, "extract", lambda folder, header, log, **options: quiet_params(I_ERR_I=100e-12))
     value = residual.residual(tmp_path, lambda line: None)
     assert value == pytest.approx(4 / math.pi * 100e-12 / 10e-9 / 1000 * 1e6, rel=0.15)
+
+
+def test_nominal_header_swaps_mismatch_sections(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOShv.lib mos_tt_mismatch\n.lib /kit/cornerRES.lib res_typ_mismatch\n"
+                      ".option seed=3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    lines = f'.include "{header.resolve()}"\n.include "/x/cells.spice"'
+    swapped = model_params.nominal_header(lines, tmp_path / "run")
+    copy = (tmp_path / "run/header_nominal.spice").read_text()
+    assert copy == ".lib /kit/cornerMOShv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.option seed=3\n"
+    assert str(header.resolve()) not in swapped and "cells.spice" in swapped
+    with pytest.raises(model_params.ParameterError):
+        model_params.nominal_header('.include "/elsewhere.spice"', tmp_path / "run")
