@@ -275,7 +275,10 @@ def model_error(root, folder, suppressed, floor, log):
     """The model's suppression at this corner against the transistors', from block simulations made here."""
     import model
     import model_params
-    params = model_params.extract(folder / "model" / "blocks", header(root), log, core=True)
+    signoff = os.environ.get("SIGNOFF_HEADER")
+    mismatch = bool(signoff) and "_mismatch" in Path(signoff).read_text()
+    params = model_params.extract(folder / "model" / "blocks", header(root), log, core=True,
+                                  nominal=model_params.HELD if mismatch else None)
     value, _ = model.channel_figures(folder / "model", params, log, floor)
     if suppressed is None:
         log("model_error_db omitted: the transistors give no suppression figure")
