@@ -228,7 +228,7 @@ low is cosmetic or bench-only.
    * - M1
      - The model with only DC offsets predicts 72.0 dB of suppression at tt against the transistors' 47.37 dB.
      - high
-     - The model holds a blanking step and settles on a faster pole while Cin floats; the first stage's offset and the steps are fitted to a short loop-off core transient (``core_blank``), the pole comes from ``loop_blank``.
+     - The model holds a blanking step and settles on a faster pole while Cin floats; the first stage's offset and the steps are fitted to the corner's loop-off run, the pole comes from ``loop_blank``.
      - ``channel``'s ``model_error_db`` (0.85 dB at tt in a hand run); note ``doc/notes/model_blanking_step.rst``
    * - M2
      - The sense sinks wired after the in-phase chopper, so the common-mode trim's mismatch reaches the integrator unchopped.

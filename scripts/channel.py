@@ -271,14 +271,23 @@ def preset_figures(folder, log, runs=PRESET_RUNS):
             "gate_diff_enable_mv": (gate["enable"] * 1e3, 4)}
 
 
-def model_error(root, folder, suppressed, floor, log):
-    """The model's suppression at this corner against the transistors', from block simulations made here."""
+def model_error(root, folder, off, window, suppressed, floor, log):
+    """The model's suppression at this corner against the transistors', from block simulations made here.
+
+    The first stage's offset with the clock running and the blanking steps are fitted to this
+    corner's loop-off run, so the loop-on figure is the model's own prediction.
+    """
     import model
     import model_params
     signoff = os.environ.get("SIGNOFF_HEADER")
     mismatch = bool(signoff) and "_mismatch" in Path(signoff).read_text()
-    params = model_params.extract(folder / "model" / "blocks", header(root), log, core=True,
+    params = model_params.extract(folder / "model" / "blocks", header(root), log,
                                   nominal=model_params.HELD if mismatch else None)
+    quiet = {name: value for name, value in params.items() if name not in model.NOISE}
+    first = model.run(folder / "model" / "fit", quiet, model.RUNS["off"])
+    params = model_params.fit_core(params, model_params.shape(off.t, off.vout, off.t_p1, *window),
+                                   model_params.shape(first.t, first.vout, off.t_p1, *window), log)
+    log("model parameters after the fit: " + ", ".join(f"{name} {value:.6g}" for name, value in params.items()))
     value, _ = model.channel_figures(folder / "model", params, log, floor)
     if suppressed is None:
         log("model_error_db omitted: the transistors give no suppression figure")
@@ -318,7 +327,10 @@ def main(argv=None):
             simulate(folder, args.ngspice, args.minutes, log, runs)
             values = figures(folder, args.floor, log) if args.mode == "channel" else preset_figures(folder, log, runs)
             if args.mode == "channel" and not args.no_model:
-                values["model_error_db"] = (model_error(root, folder, values["suppression_db"][0], args.floor, log), 2)
+                off = measure.load_channel_run(folder / "off" / DATA, seconds(RUNS["off"]["tstop"]))
+                window = measure.measured_window(off, MEASURED_PERIODS)
+                values["model_error_db"] = (model_error(root, folder, off, window, values["suppression_db"][0],
+                                                        args.floor, log), 2)
         except (BenchError, ValueError, OSError, ModelError, ParameterError) as error:
             log(f"failed: {error}")
             print(f"channel: {error}", file=sys.stderr)

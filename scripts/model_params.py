@@ -35,10 +35,6 @@ DECKS = {
 MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
 # decks of the whole held amplifier
 HELD = ("gain", "loop", "blank")
-# short loop-off transient of the whole channel, and the model's run that matches it
-CORE = {"core": ("benches/model/core_blank.sp", ("core_blank_done",))}
-CORE_DATA = "core_blank.dat"
-CORE_RUN = {"RRL_EN": 0, "TSTOP_US": 450.0, "RELEASE_DEG": 0.0}
 SPIN_PERIOD = 100e-6
 # sense_chop's calibration: 10 pA for 1 ms
 CAL_CURRENT = 10e-12
@@ -146,26 +142,30 @@ def derive(blocks):
     return params
 
 
-def shape(t, v, t_p1, period=SPIN_PERIOD):
-    """Mean of v in each of the 64 ticks of the spin period that ends at t_p1."""
+def shape(t, v, t_p1, t0, t1, period=SPIN_PERIOD):
+    """Mean of v in each of the 64 ticks of the spin period, folded over whole periods from t0 to t1.
+
+    Tick 0 starts at a P1 read-close edge, t_p1 or a whole number of periods from it.
+    """
     import numpy as np
-    edges = t_p1 - period + period / 64 * np.arange(65)
-    if t[0] > edges[0] or t[-1] < edges[-1]:
-        raise ParameterError(f"the record does not hold the period {edges[0]:.6g} to {edges[-1]:.6g} s")
-    means = []
-    for start, stop in zip(edges[:-1], edges[1:]):
-        inside = (t >= start) & (t < stop)
-        if inside.sum() < 2:
-            raise ParameterError(f"fewer than two points between {start:.6g} and {stop:.6g} s")
-        means.append(float(v[inside].mean()))
-    return np.array(means)
+    periods = (t1 - t0) / period
+    if periods < 1 - 1e-6 or abs(periods - round(periods)) > 1e-6:
+        raise ParameterError(f"{t0:.6g} to {t1:.6g} s is not a whole number of spin periods")
+    if t[0] > t0 or t[-1] < t1 * (1 - 1e-9):
+        raise ParameterError(f"the record does not hold {t0:.6g} to {t1:.6g} s")
+    inside = (t >= t0) & (t < t1)
+    ticks = np.floor(((t[inside] - t_p1) % period) / period * 64).astype(int) % 64
+    counts = np.bincount(ticks, minlength=64)
+    if counts.min() < 2:
+        raise ParameterError("fewer than two points in a tick")
+    return np.bincount(ticks, weights=v[inside], minlength=64) / counts
 
 
 def fit_core(params, transistor, modelled, log):
     """First-stage offset and blanking steps that make the model's loop-off period match the transistors'.
 
-    Both shapes are 64 tick means of one loop-off period without the Hall tone, the model's taken
-    with no offset and no step. A phase is read up to tick 11 (180-degree boundary) or 13 (90) and
+    Both shapes are 64 tick means over the loop-off run's measured periods, the model's taken with
+    the DC bench's offset and no step. A phase is read up to tick 11 (180-degree boundary) or 13 (90) and
     blanked to tick 15; the settled read level gives the offset, and the change while blanked the
     step, each in the read polarity, so c's sign (+ + - -) is taken out.
     """
@@ -183,25 +183,6 @@ def fit_core(params, transistor, modelled, log):
     log(f"model core fit: in-phase offset {offset * 1e6:+.3f} uV, blanking steps {fitted['V_BLANK_180'] * 1e6:+.3f} uV "
         f"(180) and {fitted['V_BLANK_90'] * 1e6:+.3f} uV (90), quadrature left {quadrature * 1e3:+.3f} mV at the output")
     return fitted
-
-
-def core_shapes(folder, params):
-    """The transistors' and the model's loop-off period from core_blank's record."""
-    import numpy as np
-    import measure
-    import model
-    data = folder / "core" / CORE_DATA
-    try:
-        table = np.loadtxt(data)
-    except (OSError, ValueError) as error:
-        raise ParameterError(f"{data}: {error}")
-    if table.ndim != 2 or table.shape[1] != 3:
-        raise ParameterError(f"{data} does not hold time, output and carrier")
-    t_p1 = measure.carrier_p1(table[:, 0], table[:, 2], check_periods=2)
-    quiet = {name: value for name, value in params.items() if name not in model.NOISE}
-    quiet.update(HALL_P1=0.0, HALL_P2=0.0, HALL_P3=0.0, HALL_P4=0.0, HALL_REF=0.0, V_BLANK_180=0.0, V_BLANK_90=0.0)
-    t, vout, _ = model.record(folder / "core_model", quiet, CORE_RUN)
-    return shape(table[:, 0], table[:, 1], t_p1), shape(t, vout, t_p1)
 
 
 def nominal_header(header, folder):
@@ -225,15 +206,12 @@ def nominal_header(header, folder):
     return header.replace(f'"{path}"', f'"{copy}"')
 
 
-def extract(folder, header, log, decks=DECKS, ngspice="ngspice", core=False, nominal=None):
-    """Model parameters; with core, the offset and blanking steps come from a loop-off core transient.
-
-    Decks named in nominal run with the header of the corner's nominal models.
-    """
+def extract(folder, header, log, decks=DECKS, ngspice="ngspice", nominal=None):
+    """Model parameters from the block decks; those named in nominal run on the corner's nominal models."""
     blocks = {}
     nominal = set(nominal or ())
     plain = nominal_header(header, folder) if nominal else header
-    for name, (deck, needs) in {**decks, **(CORE if core else {})}.items():
+    for name, (deck, needs) in decks.items():
         if name in nominal:
             log(f"model block {name}: nominal models of the corner, since its held bench has no operating point "
                 "with mismatch")
@@ -241,8 +219,6 @@ def extract(folder, header, log, decks=DECKS, ngspice="ngspice", core=False, nom
         log(f"model block {name}: " + ", ".join(f"{figure} {blocks[name][figure]:.6g}" for figure in needs))
     params = derive(blocks)
     params.update(V_BLANK_180=0.0, V_BLANK_90=0.0)
-    if core:
-        params = fit_core(params, *core_shapes(folder, params), log)
     log("model parameters: " + ", ".join(f"{name} {value:.6g}" for name, value in params.items()))
     return params
 

@@ -70,13 +70,16 @@ def test_fit_core_recovers_offset_and_steps():
 
 def test_shape_means_each_tick():
     import numpy as np
-    t = np.linspace(0, 200e-6, 20001)
+    t = np.linspace(0, 300e-6, 30001)
     v = np.floor((t % 100e-6) / (100e-6 / 64))
-    means = model_params.shape(t, v, 150e-6)
+    # ticks counted from a P1 edge at 50 us: the record's tick 32 is the shape's tick 0
+    means = model_params.shape(t, v, 50e-6, 60e-6, 260e-6)
     assert means[0] == pytest.approx(32, abs=0.05) and means[31] == pytest.approx(63, abs=0.05)
     assert means[32] == pytest.approx(0, abs=0.05)
     with pytest.raises(model_params.ParameterError):
-        model_params.shape(t, v, 250e-6)
+        model_params.shape(t, v, 50e-6, 60e-6, 210e-6)
+    with pytest.raises(model_params.ParameterError):
+        model_params.shape(t, v, 50e-6, 250e-6, 350e-6)
 
 
 def test_derive_follows_each_input():

@@ -133,7 +133,7 @@ The design review and the runs that cover each of its cases are in
 | a rising `rrl_en` applied at the next P1 read-close edge | it restarts the whole settle sequence first | the second review's case 2 |
 | loop-off run released like the loop-on run | released at a zero crossing of the tone | the second review's case 1 |
 | the model's plate pins as real values | `plate_a` to `plate_d` are the contact voltages into the model, and a `bias` output tells a plate model which contacts to drive | a real-valued net carries one value, not a voltage and a current |
-| the model's offsets from the plan's three sources | also a blanking step and the chopped offset that the clock's charge leaves, fitted to a short loop-off core transient, and a faster pole while Cin floats | without them the model read 72.0 dB of suppression at tt against 47.37 (`doc/notes/model_blanking_step.rst`) |
+| the model's offsets from the plan's three sources | also a blanking step and the chopped offset that the clock's charge leaves, fitted to the channel's own loop-off run at that corner, and a faster pole while Cin floats | without them the model read 72.0 dB of suppression at tt against 47.37 (`doc/notes/model_blanking_step.rst`) |
 
 `lacspin_analog` keeps the joins that `lacspin_core` closes (feedback input,
 the two common-mode loops, the two feedback transconductors' inputs, each
