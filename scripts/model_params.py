@@ -23,9 +23,8 @@ SUPPLY_PARAM = re.compile(r"^\s*\.param\s+(vddd?\s*=\s*[-+.\w]+\s*)+$", re.I)
 DECKS = {
     "gain": ("benches/gain.sp", ("gain_db", "bw_hz")),
     "loop": ("benches/loop_rrl.sp", ("unity_in_phase_hz", "unity_quadrature_hz", "dc_i_db", "dc_q_db")),
-    "sense": ("benches/sense_chop.sp", ("chop_error_i_pa", "chop_error_q_pa", "xi_start", "xi_end",
-                                        "xi_start_cal", "xi_end_cal")),
-    "sense_gm": ("benches/leaf/rrl_sense.sp", ("gm_dc_ns",)),
+    "sense": ("benches/sense_error.sp", ("gm_i_ns", "error_i_pa", "error_q_pa")),
+    "integrator": ("benches/model/int_cap.sp", ("c_int_pf",)),
     "feedback": ("benches/leaf/stage1_gm.sp", ("gm_us", "full_scale_ua")),
     "offset": ("benches/model/stage1_offset.sp", ("null_input_mv", "chopped_current_na")),
     "blank": ("benches/model/loop_blank.sp", ("blank_unity_hz",)),
@@ -36,9 +35,6 @@ MISMATCH_SECTION = re.compile(r"^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", re.M)
 # decks of the whole held amplifier
 HELD = ("gain", "loop", "blank")
 SPIN_PERIOD = 100e-6
-# sense_chop's calibration: 10 pA for 1 ms
-CAL_CURRENT = 10e-12
-CAL_TIME = 1e-3
 
 
 class ParameterError(Exception):
@@ -108,16 +104,16 @@ def derive(blocks):
         raise ParameterError(f"gain {gain['gain_db']:.3f} dB is not above the 57 dB that sets bw_hz")
     params["F_CLOSED"] = gain["bw_hz"] / math.sqrt(ratio ** 2 - 1)
 
-    # sense and feedback transconductors, integrator capacitance per side from the calibration drift
-    params["GM_S"] = blocks["sense_gm"]["gm_dc_ns"] * 1e-9
+    # sense transconductance and the DC error current after each chopper, from the sense chain's own
+    # calibration; feedback transconductor; integrator capacitance per side
+    params["GM_S"] = sense["gm_i_ns"] * 1e-9
     params["GM_FB"] = feedback["gm_us"] * 1e-6
     params["I_FB_MAX"] = feedback["full_scale_ua"] * 1e-6
-    drift = abs((sense["xi_end_cal"] - sense["xi_start_cal"]) - (sense["xi_end"] - sense["xi_start"]))
-    if drift <= 0:
-        raise ParameterError("sense_chop's calibration run shows no drift")
-    params["C_INT"] = 2 * CAL_CURRENT * CAL_TIME / drift
-    params["I_ERR_I"] = sense["chop_error_i_pa"] * 1e-12
-    params["I_ERR_Q"] = sense["chop_error_q_pa"] * 1e-12
+    if blocks["integrator"]["c_int_pf"] <= 0:
+        raise ParameterError(f"int_cap gives C_int {blocks['integrator']['c_int_pf']} pF")
+    params["C_INT"] = blocks["integrator"]["c_int_pf"] * 1e-12
+    params["I_ERR_I"] = sense["error_i_pa"] * 1e-12
+    params["I_ERR_Q"] = sense["error_q_pa"] * 1e-12
 
     # each path's unity gain fu = gm_s G gm_fb / (2 pi gm1 C_int) gives gm1, its DC gain the integrator's
     for path, unity, dc in (("I", "unity_in_phase_hz", "dc_i_db"), ("Q", "unity_quadrature_hz", "dc_q_db")):

@@ -16,9 +16,8 @@ def blocks(**changes):
     values = {
         "gain": {"gain_db": 60.0, "bw_hz": 50e3},
         "loop": {"unity_in_phase_hz": 1e3, "unity_quadrature_hz": 2e3, "dc_i_db": 100.0, "dc_q_db": 80.0},
-        "sense": {"chop_error_i_pa": 3.0, "chop_error_q_pa": -5.0, "xi_start": 0.0, "xi_end": 0.0,
-                  "xi_start_cal": 0.0, "xi_end_cal": -1e-3},
-        "sense_gm": {"gm_dc_ns": 10.0},
+        "sense": {"gm_i_ns": 10.0, "error_i_pa": 3.0, "error_q_pa": -5.0},
+        "integrator": {"c_int_pf": 20.0},
         "feedback": {"gm_us": 2.0, "full_scale_ua": 2.5},
         "offset": {"null_input_mv": 1.0, "chopped_current_na": 5.0},
         "blank": {"blank_unity_hz": 300e3},
@@ -85,13 +84,14 @@ def test_shape_means_each_tick():
 def test_derive_follows_each_input():
     base = model_params.derive(blocks())
     assert model_params.derive(blocks(offset__null_input_mv=-1.0))["I_OS1"] == pytest.approx(-base["I_OS1"])
-    assert model_params.derive(blocks(sense__xi_end_cal=-2e-3))["C_INT"] == pytest.approx(base["C_INT"] / 2)
+    assert model_params.derive(blocks(integrator__c_int_pf=10.0))["C_INT"] == pytest.approx(base["C_INT"] / 2)
+    assert model_params.derive(blocks(sense__gm_i_ns=20.0))["GM1_I"] == pytest.approx(base["GM1_I"] * 2)
     assert model_params.derive(blocks(loop__unity_in_phase_hz=2e3))["GM1_I"] == pytest.approx(base["GM1_I"] / 2)
     assert model_params.derive(blocks(gain__gain_db=66.0))["GAIN"] == pytest.approx(10 ** (66 / 20))
 
 
 @pytest.mark.parametrize("change", [{"gain__gain_db": 56.0}, {"loop__unity_in_phase_hz": 0.0},
-                                    {"sense__xi_end_cal": 0.0}])
+                                    {"integrator__c_int_pf": 0.0}])
 def test_derive_refuses_bad_figures(change):
     with pytest.raises(model_params.ParameterError):
         model_params.derive(blocks(**change))
