@@ -17,6 +17,8 @@ RUNS = {"on": {"RRL_EN": 1, "TSTOP_US": 5030.0, "RELEASE_DEG": 90.0},
         "off": {"RRL_EN": 0, "TSTOP_US": 1300.0, "RELEASE_DEG": 0.0}}
 NOISE = ("VN_SPUN", "FC_SPUN", "VN_POST", "FC_POST")
 DATA = "channel.dat"
+# settled within 1 dB of the final ripple or within 2 mV of it, as the channel bench counts
+SETTLE_FLOOR = 2e-3
 
 
 class ModelError(Exception):
@@ -78,8 +80,8 @@ def channel_figures(folder, params, log, floor):
             f"tone gain {gains[name]:.3f} dB")
         if name == "on":
             try:
-                log(f"model settling: {measure.settle_periods(result.t, result.vout, result.t_start, result.t_p1):.2f}"
-                    " periods")
+                periods = measure.settle_periods(result.t, result.vout, result.t_start, result.t_p1, floor=SETTLE_FLOOR)
+                log(f"model settling: {periods:.2f} periods")
             except measure.NotSettledError as error:
                 log(f"model settling: {error}")
     ratios = measure.suppression(ripple["off"], ripple["on"], floor)
