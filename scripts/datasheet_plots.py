@@ -29,9 +29,9 @@ class PlotError(Exception):
     pass
 
 
-def gain_curve(run, folder):
-    """Re-run the gain deck with the sign-off run's header and cells, writing its AC sweep."""
-    header = "\n".join(f'.include "{(run / name).resolve()}"' for name in ("header.spice", "cells.spice"))
+def gain_curve(header_file, cells, folder):
+    """Re-run the gain deck with the sign-off run's corner header and cells, writing its AC sweep."""
+    header = "\n".join(f'.include "{path.resolve()}"' for path in (header_file, cells))
     header += "\n" + "\n".join(f'.include "{path.resolve()}"' for path in sorted((ROOT / "spice").glob("*.spice")))
     text = model_params.deck_text(ROOT / "benches/gain.sp", header)
     if ".endc" not in text:
@@ -81,7 +81,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     spec, out = Path(args.signoff), Path(args.out)
     try:
-        frequency, gain = gain_curve(spec / "gain" / args.corner, ROOT / "build/datasheet/gain")
+        frequency, gain = gain_curve(spec / "channel" / args.corner / "header.spice",
+                                     spec / "gain" / args.corner / "cells.spice", ROOT / "build/datasheet/gain")
         final, periods = settling((spec / "channel" / args.corner / "channel.log").read_text())
         groups = noise_groups((spec / "noise" / args.corner / "post.log").read_text())
     except (OSError, ValueError, PlotError) as error:

@@ -30,33 +30,50 @@ netlist extracted from that layout. The other blocks are schematics.
 ## Results
 
 The figures below come from one whole sign-off run,
-`signoff run signoff/lacspin.toml` through `.ci/run` in a clean clone of
-commit 3909cf8, at the four corners of the locked limits, with `stage1` extracted from its layout
-(capacitance only, parallel fingers merged by `layout/merge_fingers.py`) and
-every other block a schematic with junction areas and the kit's wire-load
-estimates (`cparasitic`). Every bench in the table holds `stage1`.
+`signoff run signoff/lacspin.toml` on commit 342168f, at the four corners of
+the locked limits, with `stage1` extracted from its layout (capacitance only,
+parallel fingers merged by `layout/merge_fingers.py`) and every other block a
+schematic with junction areas and the kit's wire-load estimates
+(`cparasitic`). Every analog bench in the table holds `stage1`. The residual
+ripple comes from the model, fed by block decks on transistors.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
 | gain | 59 to 61 dB | 59.54 | 59.57 | 59.59 | 59.49 | `gain` (AC, P1 held) |
 | function_tt, function | 59 to 61 dB | 59.70 | 59.74 | 59.72 | 59.64 | `channel`, loop on |
-| suppression | at least 30 dB | 47.4 | 50.7 | 51.4 | 45.1 | `channel`, loop off over loop on |
-| settling | at most 40 periods | 15.0 | 19.0 | 16.0 | 9.0 | `channel`, loop on |
-| power | at most 1.8 mW | 1.32 | | | | `channel`, plate current excluded |
+| suppression | at least 30 dB | 47.37 | 50.72 | 51.36 | 45.13 | `channel`, loop off over loop on |
+| settling | at most 40 periods | 15.04 | 19.04 | 16.04 | 9.04 | `channel`, loop on |
+| model_agreement | at most 2 dB | 0.88 | 0.09 | 1.58 | 0.27 | `channel`, model against transistors |
+| power | at most 1.8 mW | 1.318 | | | | `channel`, plate current excluded |
 | noise (estimate) | at most 20 nV/rtHz | 10.8 | 14.3 | 9.0 | 8.8 | `noise` (.noise, P1 held, chopped estimate) |
-| pm_amp | at least 55 deg | 89 | 89 | 90 | 89 | `loop_amp` |
-| pm_cm1 | at least 55 deg | 80 | 84 | 86 | 75 | `loop_cm1` |
-| pm_cm2 | at least 55 deg | 80 | 83 | 86 | 76 | `loop_cm2` |
-| pm_int | at least 55 deg | 82 | 83 | 81 | 81 | `loop_int` |
-| pm_int_cm | at least 55 deg | 77 | 75 | 83 | 76 | `loop_int_cm` |
+| pm_amp | at least 55 deg | 89.4 | 89.4 | 89.6 | 89.2 | `loop_amp` |
+| pm_cm1 | at least 55 deg | 79.9 | 83.7 | 85.8 | 74.5 | `loop_cm1` |
+| pm_cm2 | at least 55 deg | 80.2 | 83.2 | 85.9 | 76.4 | `loop_cm2` |
+| pm_int | at least 55 deg | 81.9 | 83.0 | 81.5 | 80.9 | `loop_int` |
+| pm_int_cm | at least 55 deg | 76.8 | 75.1 | 82.6 | 75.7 | `loop_int_cm` |
 | pm_rrl | at least 55 deg | 88.6 | 88.6 | 88.8 | 88.5 | `loop_rrl` |
 
-On the three tt mismatch seeds suppression reads 51.6, 67.9 and 41.1 dB and
-settling 16.0, 16.0 and 15.0 periods. The suppression stretch (40 dB) is met
-at every corner; the noise stretch (12 nV/rtHz) is missed at ss_hot. The
-residual ripple, the model's agreement and the sequencer's rows are not built
-yet and stand in `signoff/pending`, which CI prints. The planted fault
-`gm_i_crossed` drives `pm_rrl` negative and is caught at every corner.
+On the three tt mismatch seeds suppression reads 42.26, 46.96 and 36.27 dB
+and settling 15.04, 16.04 and 13.04 periods. The residual ripple over the 30
+tt seeds is 0.028 to 0.328 uV at the plate (mean 0.153 uV), against 40 uV
+(`residual`, model). The suppression stretch (40 dB) is met at every corner;
+the noise stretch (12 nV/rtHz) is missed at ss_hot. The sequencer's rows are
+met: `seq_bench` 0 failures, `seq_reset` 0 unknown outputs, `seq_flow` no
+route violation and setup and hold slack of 467.89 and 0.294 ns at the slow
+corner and 468.38 and 0.124 ns at the fast one, each with a 5% derate. The
+three planted faults are caught: `gm_i_crossed` drives `pm_rrl` negative at
+every corner, `sense_trim_after_chopper` lifts the residual ripple over its
+limit, and `seq_read_open_late` gives `seq_bench` failures.
+
+The model (`model/lacspin_model.sv`) takes every parameter from block decks
+that the `channel` and `residual` benches run at their own corner and sample
+(`scripts/model_params.py`). Its suppression agrees with the transistors'
+within 0.09 to 1.58 dB at the corners. On the mismatch seeds it reads 30.97,
+42.99 and 39.79 dB against 42.26, 46.96 and 36.27 dB, which the locked row does
+not judge; that gap and the seeds' nominal held decks are listed in
+`signoff/pending`. The blanking step and the clocked offset that the channel
+bench fits are explained in `doc/notes/model_blanking_step.rst`. The datasheet,
+`doc/datasheet.md`, gathers the figures and curves.
 
 The noise figure is an estimate from one held .noise sweep. Device groups
 ahead of the demodulators are folded from the odd harmonics of 10 kHz, the
@@ -99,17 +116,25 @@ At tt the tone gain (59.70 dB) and the held gain (59.54 dB) agree within
 
 The channel bench runs two ngspice processes one after the other, loop on
 (5.03 ms, ending ten periods after the latest settling it can judge) and loop
-off (1.3 ms). CPU seconds of each run in the sign-off run above, seven channel
-runs at once on eight cores:
+off (1.3 ms), then the model's block decks and its two Icarus runs (about 35 s
+at tt). CPU seconds of each ngspice run in the sign-off run on 342168f, seven
+channel runs at once on eight cores while two other simulations shared the
+machine:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt seed 1 | tt seed 2 | tt seed 3 |
 |---|---|---|---|---|---|---|---|
-| loop on | 863 | 819 | 867 | 922 | 856 | 858 | 868 |
-| loop off | 207 | 196 | 213 | 219 | 205 | 208 | 210 |
+| loop on | 1010 | 952 | 1007 | 1013 | 988 | 999 | 1000 |
+| loop off | 267 | 256 | 273 | 291 | 273 | 281 | 273 |
 
-At tt this is 0.53 of the first cut's 2027 s on the same machine, not the
+In the earlier clean-clone run on 3909cf8, with nothing else on the machine,
+the same runs took 863 and 207 s at tt, 0.53 of the first cut's 2027 s, not the
 third that was aimed at; the attempts and where the steps go are in
-`doc/notes/channel_cpu_time.rst`. The bench's own cap is 60 minutes, over three times its 18 minutes of CPU at tt.
+`doc/notes/channel_cpu_time.rst`. The bench's own cap is 60 minutes, over three
+times its CPU at tt. The whole `signoff run signoff/lacspin.toml` on 342168f
+took 195 CPU minutes (39 minutes of wall time on eight cores), of which the
+seven channel benches take about 150 and the residual bench with its planted
+fault (60 runs of about 35 s) about 35; on a two-core machine that is some 100
+minutes, inside the 120 but not by much (`signoff/pending`, channel_cpu).
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
 RUN=folder`) from the tt channel run of the sign-off run above: `output.png`

@@ -64,15 +64,121 @@ corners and 1.32 V at ff_cold.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff run signoff/lacspin.toml` on commit
+342168f. "Extracted" means the bench held `stage1` as extracted from its
+layout (capacitance only) with every other block a schematic with junction
+areas and wire-load estimates; "model" means the real-number model with its
+parameters from block decks on transistors at the same corner or sample. The
+margin is the worst corner's distance to the limit.
+
+| figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | source |
+|---|---|---|---|---|---|---|---|
+| gain at 1 kHz, held (dB) | 59 to 61 | 59.54 | 59.57 | 59.59 | 59.49 | 0.49 | extracted |
+| tone gain, running channel (dB) | 59 to 61 | 59.70 | 59.74 | 59.72 | 59.64 | 0.64 | extracted |
+| ripple suppression (dB) | at least 30 | 47.37 | 50.72 | 51.36 | 45.13 | 15.13 | extracted |
+| settling (spin periods) | at most 40 | 15.04 | 19.04 | 16.04 | 9.04 | 20.96 | extracted |
+| noise at 1 kHz, estimate (nV/rtHz) | at most 20 | 10.8 | 14.3 | 9.0 | 8.8 | 5.7 | extracted, estimate |
+| phase margin, amplifier (deg) | at least 55 | 89.4 | 89.4 | 89.6 | 89.2 | 34.2 | extracted |
+| phase margin, first-stage CMFB (deg) | at least 55 | 79.9 | 83.7 | 85.8 | 74.5 | 19.5 | extracted |
+| phase margin, output-stage CMFB (deg) | at least 55 | 80.2 | 83.2 | 85.9 | 76.4 | 21.4 | extracted |
+| phase margin, integrator (deg) | at least 55 | 81.9 | 83.0 | 81.5 | 80.9 | 25.9 | extracted |
+| phase margin, integrator CMFB (deg) | at least 55 | 76.8 | 75.1 | 82.6 | 75.7 | 20.1 | extracted |
+| phase margin, ripple loop (deg) | at least 55 | 88.6 | 88.6 | 88.8 | 88.5 | 33.5 | extracted |
+| model against transistors, suppression (dB) | at most 2 | 0.88 | 0.09 | 1.58 | 0.27 | 0.42 | model and extracted |
+| power, plate current excluded (mW) | at most 1.8 | 1.318 | | | | 0.48 | extracted |
+
+On three fixed mismatch seeds at tt the suppression reads 42.26, 46.96 and
+36.27 dB (margin 6.27 dB) and settling 15.04, 16.04 and 13.04 periods
+(extracted). The residual ripple at the plate over 30 fixed seeds at tt is
+0.028 to 0.328 uV, mean 0.153 uV, against at most 40 uV (model). The stretch
+figures are 40 dB of suppression, met at every corner, and 12 nV/rtHz, missed
+at ss_hot.
+
+The noise figure is an estimate from one held .noise sweep, as ngspice has no
+periodic noise analysis. Device groups ahead of the demodulators are folded
+from the odd harmonics of 10 kHz, the others are taken at 1 kHz, and the read
+switches' share of the blanking sample is added. The plate's own thermal noise
+(7.4 nV/rtHz at tt) and its part of the blanking sample (19.5 nV/rtHz at tt)
+are excluded from the figure but reach the output in use.
+
+The sequencer, from the same run:
+
+| figure | limit | value |
+|---|---|---|
+| self-checking bench failures | 0 | 0 |
+| outputs unknown after reset | 0 | 0 |
+| route violations, stock OpenROAD flow | 0 | 0 |
+| setup slack, slow corner, 5% derate (ns) | at least 0 | 467.89 |
+| hold slack, slow corner, 5% derate (ns) | at least 0 | 0.294 |
+| setup slack, fast corner, 5% derate (ns) | at least 0 | 468.38 |
+| hold slack, fast corner, 5% derate (ns) | at least 0 | 0.124 |
 
 ## Power and area
 
-POWER_AREA
+At tt the channel draws 601.2 uA from vdda and 0.012 uA from vddd, averaged
+over the loop-on run's last ten spin periods, of which 201.8 uA is the plate's
+bias: 1.318 mW without the plate (`channel`, extracted). Only `stage1` is
+drawn. Its layout measures 0.446 mm2, most of it wiring channels
+(`signoff/pending`); the other blocks have no layout yet, and the plan's MIM
+budget for the whole channel (Cin 2 x 40 pF, C_int 4 x 20 pF, about 10 pF of
+Miller capacitors) is about 0.12 mm2.
+
+![stage1 layout](plots/stage1_layout.png)
 
 ## Real-number model
 
-MODEL_SECTION
+`model/lacspin_model.sv` is a real-number model of the channel for chip-level
+simulation in SystemVerilog (Icarus runs it). It has the pins above, with
+`real` for the analog ones, and three more outputs: `bias[3:0]`, the bias
+switches, so that a plate model can steer its 200 uA to the right contacts
+(a real-valued pin carries a voltage or a current, not both), and `idd_a` and
+`idd_d`, the supply currents. The plate pins carry the contact voltages into
+the model. The sequencer inside is the RTL `lacspin_seq` itself.
+
+The analog part is evaluated sixteen times a clock tick. The read voltage of
+the active phase is held while every read switch is open, and a step per
+boundary type is added then. The settle ties store the plate's voltage on
+Cin, so the gate sees the read voltage less that sample. Ahead of the
+demodulator the error is that input plus the first stage's offset current and
+less the two feedback currents, each over the pair's transconductance gm1; the
+quadrature current is chopped by c2 first. The output is GAIN times the
+error, demodulated by c, through one closed-loop pole, F_CLOSED while reading
+and F_BLANKED while Cin floats. Each integrator charges C_int with gm_s times
+the output, chopped by c or q, plus the error current after its chopper, and
+leaks so that its path's DC gain is A_INT. The feedback currents are gm_fb
+times the integrator outputs, limited to I_FB_MAX, and zero with `rrl_en` low.
+White and 1/f noise in the spun domain and after the demodulator come from a
+fixed seed.
+
+The model's parameters at tt, each from a block deck run through the corner's
+models and netlists (`scripts/model_params.py`, `channel` bench of the run on
+342168f):
+
+| parameter | tt | from |
+|---|---|---|
+| GAIN | 948.4 (59.54 dB) | `gain` |
+| F_CLOSED, F_BLANKED | 46.5 kHz, 306 kHz | `gain`'s 57 dB point for one pole; `loop_blank`, every read switch open |
+| GM_S | 9.36 nS | `sense_error`, its calibration |
+| GM_FB, I_FB_MAX | 2.15 uS, 2.13 uA | `gm_leaf`, inside the extracted `stage1` |
+| C_INT | 20.0 pF a side | `int_cap`, drift from 10 pA |
+| GM1_I, GM1_Q | 0.181 mS each | each path's unity gain in `loop_rrl` (836.6 Hz), fu = gm_s GAIN gm_fb / (2 pi gm1 C_int) |
+| A_INT_I, A_INT_Q | 110.3 dB each | `loop_rrl`, loop gain at 0.01 Hz |
+| I_ERR_I, I_ERR_Q | -0.14 and 0.46 fA | `sense_error`, the part the chopper does not flip |
+| I_OS1 | -4.02 nA (-22.2 uV at the input) | `stage1_offset` (DC) plus the fit to the loop-off run |
+| V_BLANK_180, V_BLANK_90 | 2.29 and 1.91 uV | fit to the loop-off run |
+| OFFSET_P1 to P4, HALL_P1 to P4 | -2630, -2521, -2630, -2521 uV; +-703 uV | `plate` |
+
+The `channel` bench prints the model's suppression against the transistors'
+at its corner as `model_error_db`; the first stage's offset with the clock
+running and the blanking steps are fitted to that corner's loop-off run, so
+the loop-on figure is the model's own. The `residual` bench runs the model
+with the DC mismatch benches of `stage1` and of the sense chain with the
+integrators for each seed, and leaves the fitted terms out. In a mismatch
+sample the held amplifier has no operating point, so the gain, the loop's
+unity gain and the blanked pole come from the corner's nominal models. The
+model's noise parameters come from the held .noise sweep (`make model`); the
+suppression and residual runs leave the noise out, as the transistors'
+transient has none.
 
 ## Curves
 
