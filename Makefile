@@ -109,3 +109,17 @@ seq-reset:
 # sequencer through the kit's stock OpenROAD flow, in build/seq_flow
 seq-flow:
 	$(PYTHON) flow/seq/seq_flow.py
+
+# the real-number model's parameters from block decks, its tone gain and its noise at 1 kHz, at one corner
+.PHONY: model model-spectrum residual-seeds
+model: all
+	signoff sim signoff/lacspin.toml model --corner $(CORNER) --samples 0
+
+# records too long for CI, each written into doc/model_records.md: the model's output spectrum with
+# noise, loop on and off, and the residual ripple over mismatch samples, both at tt
+model-spectrum: all
+	$(PYTHON) scripts/model_records.py spectrum
+
+RESIDUAL_SAMPLES ?= 100
+residual-seeds: all
+	$(PYTHON) scripts/model_records.py seeds --samples $(RESIDUAL_SAMPLES)
