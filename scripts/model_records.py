@@ -43,6 +43,8 @@ PLOT_BAND = (10.0, 50e3)
 NEAR = 500.0
 
 SAMPLE_FOLDER = re.compile(r"^(\w+)_sample_(\d+)$")
+# a run folder in parentheses, which differs from sample to sample
+PATH = re.compile(r"\s*\([^()]*/[^()]*\)")
 
 
 class RecordError(Exception):
@@ -253,7 +255,12 @@ def histogram_plot(path, values, limit):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=90)
-    axis.hist(values, bins=min(30, max(5, len(values) // 4)), color="tab:blue")
+    # log bins, so that values far under the limit and the limit share one axis
+    low, high = min(values) / 1.2, max(max(values), limit) * 1.2
+    if low <= 0:
+        raise ValueError("a residual ripple is zero or negative")
+    axis.hist(values, bins=np.geomspace(low, high, 40), color="tab:blue")
+    axis.set_xscale("log")
     axis.axvline(limit, color="tab:red", linewidth=1, label=f"specification's limit, {limit:g} uV")
     axis.set_xlabel("residual ripple at the plate (uV)")
     axis.set_ylabel("samples")
@@ -289,11 +296,12 @@ def seeds_body(count, results, limit, wall, cpu, failure):
     if failed:
         reasons = {}
         for number, reason in failed.items():
-            reasons.setdefault(reason, []).append(number)
-        rows = [[", ".join(str(number) for number in numbers), reason.replace("|", "/")]
+            reasons.setdefault(PATH.sub("", reason), []).append(number)
+        rows = [[len(numbers), ", ".join(str(number) for number in numbers), reason.replace("|", "/")]
                 for reason, numbers in reasons.items()]
-        lines.append(f"{len(failed)} samples printed no figure:")
-        lines.append(table(["samples", "reason"], rows))
+        lines.append(f"{len(failed)} samples printed no figure. Sample N's runs are in "
+                     "build/residual_seeds/spec/residual/tt_sample_N.")
+        lines.append(table(["count", "samples", "reason"], rows))
     return "\n\n".join(lines)
 
 
@@ -318,13 +326,13 @@ def record_seeds(folder, count, log, minutes=60):
     wall, cpu = time.monotonic() - started, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     results = collect(folder / "spec/residual", "tt", count)
     values = [value for value, _ in results.values() if value is not None]
+    limit = math.nan
     try:
         limit = residual_limit()
         if values:
             histogram_plot(PLOTS / "residual_seeds.png", values, limit)
     except (ValueError, OSError) as error:
         failure = f"{failure}; {error}" if failure else str(error)
-        limit = math.nan
     log(f"residual seeds: {len(values)} of {count} printed a figure, {wall:.0f} s, {cpu:.0f} s CPU")
     write_section(DOC, SEEDS, seeds_body(count, results, limit, wall, cpu, failure))
     return failure is None and len(values) == count

@@ -91,13 +91,14 @@ def test_collect_samples(tmp_path):
 
 
 def test_seeds_body_lists_values_and_failures():
-    results = {1: (12.5, None), 2: (None, "no run folder"), 3: (41.0, None), 4: (None, "no run folder")}
-    body = model_records.seeds_body(4, results, 40.0, 120.0, 200.0, None)
-    assert "2 of 4 samples printed a figure" in body
+    results = {1: (12.5, None), 2: (None, "gain: exit 0, Error (/a/tt_sample_2/gain)"), 3: (41.0, None),
+               4: (None, "gain: exit 0, Error (/a/tt_sample_4/gain)"), 5: (None, "no run folder")}
+    body = model_records.seeds_body(5, results, 40.0, 120.0, 200.0, None)
+    assert "2 of 5 samples printed a figure" in body
     assert "| 2 | 26.750 | 20.153 | 41.000 | 3 | 1 |" in body
-    assert "| 2, 4 | no run folder |" in body
+    assert "| 2 | 2, 4 | gain: exit 0, Error |" in body and "| 1 | 5 | no run folder |" in body
     body = model_records.seeds_body(2, {1: (None, "x"), 2: (None, "x")}, 40.0, 1.0, 1.0, "signoff sim exited with 1")
-    assert "The run failed: signoff sim exited with 1" in body and "0 of 2" in body and "| 1, 2 | x |" in body
+    assert "The run failed: signoff sim exited with 1" in body and "0 of 2" in body and "| 2 | 1, 2 | x |" in body
 
 
 def test_residual_limit(tmp_path):
@@ -134,3 +135,10 @@ def test_spectrum_body_says_when_the_line_is_noise():
     assert "by 74.0 dB or more" in body and "| GAIN | 1000 |" in body
     results["on"] = ({**figures, "ripple_v": 1e-4}, None, None)
     assert "lowers the 10 kHz line by 60.0 dB." in model_records.spectrum_body({}, results, None, 0.0)
+
+
+def test_histogram_refuses_a_zero_ripple(tmp_path):
+    with pytest.raises(ValueError):
+        model_records.histogram_plot(tmp_path / "h.png", [0.0, 1.0], 40.0)
+    model_records.histogram_plot(tmp_path / "h.png", [0.2, 1.0], 40.0)
+    assert (tmp_path / "h.png").stat().st_size < 100e3
