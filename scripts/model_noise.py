@@ -37,10 +37,6 @@ BAND = (1e3 * math.log(2), 2e3 * math.log(2))
 GUARD_BINS = 2
 
 
-class NoiseError(Exception):
-    pass
-
-
 # Parameters from the held sweep
 
 def domain_spectra(spectra, domains=DOMAINS):
@@ -150,7 +146,9 @@ def welch(values, step, segment):
     if not step > 0 or not segment > 0:
         raise ValueError("step and segment must be positive")
     length = int(round(segment / step))
-    values = _samples(values, max(length, 16))
+    if length < 16:
+        raise ValueError(f"a window of {segment:g} s holds {length} samples, fewer than 16")
+    values = _samples(values, length)
     window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(length) / length)
     starts = range(0, values.size - length + 1, length // 2)
     power = np.zeros(length // 2 + 1)
