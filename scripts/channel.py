@@ -73,7 +73,9 @@ def header(root):
         kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref"
         files = [root / "benches/lib/corner_tt.spice", kit / "sg13g2_stdcell/spice/sg13g2_stdcell.spice",
                  kit / "sg13g2_io/spice/sg13g2_io.spi"] + sorted((root / "build/netlist").glob("*.spice"))
-        lines = [".temp 25", f".param vdd={supply('SIGNOFF_VDD', 3.3)} vddd={supply('SIGNOFF_VDDD', 1.2)}"]
+        # the options that signoff's own header gives every deck (signoff/lacspin.toml, [spice])
+        lines = [".temp 25", f".param vdd={supply('SIGNOFF_VDD', 3.3)} vddd={supply('SIGNOFF_VDDD', 1.2)}",
+                 ".options method=gear reltol=1e-4 rshunt=1e12"]
     files += sorted((root / "spice").glob("*.spice"))
     return "\n".join([f'.include "{path.resolve()}"' for path in files] + lines)
 

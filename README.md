@@ -73,7 +73,11 @@ within 0.09 to 1.58 dB at the corners. On the mismatch seeds it reads 30.97,
 not judge; that gap and the seeds' nominal held decks are listed in
 `signoff/pending`. The blanking step and the clocked offset that the channel
 bench fits are explained in `doc/notes/model_blanking_step.rst`. The datasheet,
-`doc/datasheet.md`, gathers the figures and curves.
+`doc/datasheet.md`, gathers the figures and curves. Records too long for CI
+run on the model as make targets that write `doc/model_records.md`: the output
+spectrum with the loop on and off (`make model-spectrum`) and the residual
+over 100 seeds (`make residual-seeds`); `make model` prints the model's
+parameters, its tone gain and its noise at one corner.
 
 The noise figure is an estimate from one held .noise sweep. Device groups
 ahead of the demodulators are folded from the odd harmonics of 10 kHz, the
