@@ -6,7 +6,7 @@ fixed in the plan. A second reading of the plan raised three more cases (S1 to
 S3 below), the first whole-channel runs found two more (T1, T2), the review of
 the first landing found nine (F1 to F9), drawing and closing the corners
 found five (P1, X1, X2, C1, C2), and the sequencer's checks and the model found
-the rest (Q1, Q2, M1, M2). This table records each case, what was built for
+the rest (Q1, Q2, M1 to M3). This table records each case, what was built for
 it, and the run that covers it. Unless a row says otherwise, figures come from
 the sign-off run of the current design (``signoff run signoff/lacspin.toml`` through ``.ci/run`` in a clean clone),
 with ``stage1`` extracted from its layout and the other blocks schematics with
@@ -235,3 +235,8 @@ low is cosmetic or bench-only.
      - medium
      - Planted circuit fault ``tests/faults/sense_trim_after_chopper.patch``, aimed at the ``residual`` bench.
      - ``residual`` (30 seeds at tt and the four corners)
+   * - M3
+     - Under a sample's mismatch the held gain and loop decks rail or find no operating point (77 and 8 of 100 tt samples), so the residual ripple cannot be measured.
+     - high
+     - The held decks of a mismatch sample run on the corner's nominal models; the offset and error-current decks keep the sample's mismatch (pending ``model_held_nominal``).
+     - ``residual`` at tt: 30 of 30 samples, 0.028 to 0.328 uV (run on 342168f); ``make residual-seeds`` over 100 samples (``doc/model_records.md``)

@@ -31,10 +31,11 @@ netlist extracted from that layout. The other blocks are schematics.
 
 The figures below come from one whole sign-off run,
 `signoff run signoff/lacspin.toml` on commit 342168f, at the four corners of
-the locked limits, with `stage1` extracted from its layout (capacitance only,
-parallel fingers merged by `layout/merge_fingers.py`) and every other block a
-schematic with junction areas and the kit's wire-load estimates
-(`cparasitic`). Every analog bench in the table holds `stage1`. The residual
+the locked limits; `.ci/run` in a clean clone of 45864f4 with an empty HOME
+gave every figure the same and ended SIGNOFF PASS. Both ran with `stage1`
+extracted from its layout (capacitance only, parallel fingers merged by
+`layout/merge_fingers.py`) and every other block a schematic with junction
+areas and the kit's wire-load estimates (`cparasitic`). Every analog bench in the table holds `stage1`. The residual
 ripple comes from the model, fed by block decks on transistors.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
@@ -56,7 +57,8 @@ ripple comes from the model, fed by block decks on transistors.
 On the three tt mismatch seeds suppression reads 42.26, 46.96 and 36.27 dB
 and settling 15.04, 16.04 and 13.04 periods. The residual ripple over the 30
 tt seeds is 0.028 to 0.328 uV at the plate (mean 0.153 uV), against 40 uV
-(`residual`, model). The suppression stretch (40 dB) is met at every corner;
+(`residual`, model), and 0.453 uV at worst over 100 seeds (`make
+residual-seeds`). The suppression stretch (40 dB) is met at every corner;
 the noise stretch (12 nV/rtHz) is missed at ss_hot. The sequencer's rows are
 met: `seq_bench` 0 failures, `seq_reset` 0 unknown outputs, `seq_flow` no
 route violation and setup and hold slack of 467.89 and 0.294 ns at the slow

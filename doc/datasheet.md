@@ -43,8 +43,8 @@ After `rst_n` rises, the read switches follow the spinning for two spin
 periods while the input nodes and both Cfb plates are tied to VCM and the
 ripple loop is held in reset. The ties then open on the read-open edge before
 a P1, the feedback chopper closes one tick later, and every chopper moves to P1
-on the next read-close edge. From there the output carries 1000 times the Hall
-voltage, and the ripple loop settles within the periods given below.
+on the next read-close edge. From there the output carries the Hall voltage times
+about 970 (59.70 dB at tt), and the ripple loop settles within the periods given below.
 
 `rrl_en` low holds both integrators in reset and steers both feedback
 currents into a dump node, so the loop leaves the signal path untouched. The
@@ -58,14 +58,14 @@ Typical corner (tt, 25 C), vdda 3.3 V, vddd 1.2 V, iref 10 uA, clk 640 kHz with
 20 ns edges through 100 Ohm, outputs into 10 pF each. The plate is the bench
 model: four 3.3 kOhm arms, the A-B arm 1.5% high with 2e-3 per volt on its mean
 potential, and a 1 kHz Hall tone of 700 uV at 200 uA (3.5 V/A). Corners are tt;
-ss_hot (ss, 3.0 V, 125 C, worst-case passives); ss_cold (ss, 3.0 V, -40 C); and
+ss_hot (ss, 3.0 V, 125 C, worst-case passives); ss_cold (ss, 3.0 V, -40 C, worst-case passives); and
 ff_cold (ff, 3.6 V, -40 C, best-case passives), with vddd at 1.08 V at the slow
 corners and 1.32 V at ff_cold.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/lacspin.toml` on commit
-342168f. "Extracted" means the bench held `stage1` as extracted from its
+342168f; `.ci/run` in a clean clone of 45864f4 gave the same figures. "Extracted" means the bench held `stage1` as extracted from its
 layout (capacitance only) with every other block a schematic with junction
 areas and wire-load estimates; "model" means the real-number model with its
 parameters from block decks on transistors at the same corner or sample. The
@@ -90,7 +90,9 @@ margin is the worst corner's distance to the limit.
 On three fixed mismatch seeds at tt the suppression reads 42.26, 46.96 and
 36.27 dB (margin 6.27 dB) and settling 15.04, 16.04 and 13.04 periods
 (extracted). The residual ripple at the plate over 30 fixed seeds at tt is
-0.028 to 0.328 uV, mean 0.153 uV, against at most 40 uV (model). The stretch
+0.028 to 0.328 uV, mean 0.153 uV, against at most 40 uV (model). Over 100
+seeds (`make residual-seeds`, `doc/model_records.md`) it reads 0.155 uV mean,
+0.090 uV sigma and 0.453 uV at worst (model). The stretch
 figures are 40 dB of suppression, met at every corner, and 12 nV/rtHz, missed
 at ss_hot.
 
@@ -182,4 +184,39 @@ transient has none.
 
 ## Curves
 
-CURVES
+Gain against frequency, P1 held with the loop disabled (`gain` deck re-run
+with the sign-off run's tt models and cells by `scripts/datasheet_plots.py`,
+extracted). The closed-loop bandwidth is 46.5 kHz.
+
+![gain against frequency](plots/gain.png)
+
+Output with the loop on and off over the measured periods, and one blanking
+interval (`scripts/plots.py`, `channel` at tt in the clean-clone run on
+3909cf8, extracted; the circuit has not changed since, only the sheets were
+redrawn).
+
+![output, loop on and off](plots/output.png)
+
+![one blanking interval](plots/blanking.png)
+
+Settling of the ripple loop, the 10 kHz component of each spin period after
+start-up (`channel` log at tt, run on 342168f, extracted).
+
+![settling](plots/settling.png)
+
+Noise estimate by device group at tt (`noise` post-processing log, run on
+342168f, extracted; an estimate from one held .noise sweep).
+
+![noise by group](plots/noise_groups.png)
+
+The model's output spectrum over one second with the loop on and off, noise
+on, and the residual ripple over 100 mismatch seeds at tt, are records too
+long for CI. `make model-spectrum` and `make residual-seeds` write them, with
+their failures, into `doc/model_records.md` (model). The spectrum takes its
+parameters from the block decks alone, without the blanking step and the
+clocked offset that the channel bench fits, so its loop-on line (3 uV at the
+output, within the noise) lies below the transistors' 0.19 mV.
+
+![model output spectrum](plots/model_spectrum.png)
+
+![residual over the seeds](plots/residual_seeds.png)
