@@ -27,8 +27,10 @@ set noaskquit
 * at the corner's own supply and temperature
 op
 let vcm_v = v(vcm)
+let vcm_ratio = v(vcm)/v(vdda)
 let idd_ua = (-i(Vdda) - 10e-6)*1e6
 echo "vcm_v = $&vcm_v"
+echo "vcm_ratio = $&vcm_ratio"
 echo "idd_vcm_ua = $&idd_ua"
 
 * crossings: -40 to 125 C at 3.0, 3.3 and 3.6 V on this process

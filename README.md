@@ -92,10 +92,34 @@ The ripple loop crosses unity at 602 Hz (ss_hot), 793 Hz (ss_cold), 859 Hz
 (tt) and 1228 Hz (ff_cold) in each path (`loop_rrl` log, hand runs on the
 schematic). The error current after the sense chopper spreads 2.9 pA (tt) and
 3.4 pA (ss_hot) at 3 sigma over 30 seeds, and 5.2 and 6.0 pA with the choppers
-running (`make sense-error`, schematic), against a budget of 17 pA. The `spin`
-bench (spin leaf, bias, sequencer in d_cosim, control drivers, plate model)
-finds no bias switch overlap or gap and a plate current of 199.1 to 204.6 uA
-at every corner (hand runs, schematic, about 23 s of CPU each).
+running (`make sense-error`, schematic), against a budget of 17 pA.
+
+Three checks that no locked row judges have rows of the project's own in
+`signoff/lacspin.toml`, so that `signoff run` runs them. The `spin` bench
+(spin leaf, bias, sequencer in d_cosim, control drivers, plate model) is
+judged by `scripts/spin_check.py`, which also fails the run on a gap with no
+bias switch on or on a plate still moving at a read-close edge. The
+`sense_error` rows hold the mean and 3 sigma of ten fixed mismatch seeds at
+each corner within the 17 pA budget. The `bias_leaf` row holds VCM at 0.394
+of vdda within 2%. The figures come from `signoff sim signoff/lacspin.toml
+BENCH --corner C` on the schematic without rshunt, one run a corner; CPU is
+user and system time of that whole command, on a machine shared with other
+simulations.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| spin_overlap | at most 0 ticks | 0 | 0 | 0 | 0 |
+| plate_current_low | at least 180 uA | 200.56 | 199.60 | 199.10 | 201.81 |
+| plate_current_high | at most 220 uA | 203.28 | 202.31 | 201.77 | 204.60 |
+| sense_error_in_phase | -17 to 17 pA | -0.93 to 1.83 | -1.09 to 2.10 | -0.99 to 1.92 | -0.91 to 1.80 |
+| sense_error_quadrature | -17 to 17 pA | -1.96 to 2.44 | -2.44 to 2.99 | -1.84 to 2.32 | -1.84 to 2.32 |
+| vcm_ratio | 0.38612 to 0.40188 | 0.39409 | 0.39409 | 0.39423 | 0.39406 |
+
+| bench | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `spin`, CPU s | 30.3 | 24.5 | 30.4 | 29.2 |
+| `sense_error`, ten samples, CPU s | 35.0 | 29.3 | 40.3 | 47.6 |
+| `bias_leaf`, CPU s | 1.2 | 1.2 | 1.2 | 1.2 |
 
 `stage1` alone has its own configuration, `signoff/stage1.toml` (kind
 analog): DRC shows no errors, LVS matches, the extracted feedback
