@@ -49,9 +49,9 @@ build/extracted/stage1_merged.spice: build/layout/stage1.gds build/netlist/stage
 layout-png: build/layout/stage1.gds
 	$(PYTHON_EXE) scripts/layout_png.py $< doc/plots/stage1_layout.png 1000
 
-# whole channel at one corner, loop on and off
+# whole channel at one corner, loop on and off, through the sign-off's own bench and header
 channel: all
-	$(PYTHON) scripts/channel.py --corner $(CORNER)
+	signoff sim signoff/lacspin.toml channel --corner $(CORNER) --samples 0 --out build/channel/$(CORNER)
 
 # leaf benches that no locked row judges: sense transconductor, and the feedback transconductors inside stage1, at tt
 leaf: all
@@ -72,8 +72,8 @@ sense-error: all
 	  done; \
 	done
 
-# datasheet plots from a channel run folder (default: the last make channel)
-RUN ?= build/channel/tt
+# datasheet plots from a channel run folder (default: the last make channel at tt)
+RUN ?= build/channel/tt/spec/channel/tt
 plots:
 	$(PYTHON) scripts/plots.py $(RUN)
 

@@ -201,6 +201,11 @@ The whole channel at typical, loop on and loop off, printing its figures:
 
     make setup channel
 
+`make channel` runs the sign-off's own `channel` bench through `signoff sim`
+at `CORNER` (default tt), with the same header, netlists and script as
+`signoff run`, and leaves the run in `build/channel/CORNER`. It takes about
+20 CPU minutes at tt.
+
 The tests: the measurement scripts' unit tests, the two leaf benches (`make
 leaf`), `stage1`'s layout sign-off, then the whole sign-off:
 
