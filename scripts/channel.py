@@ -185,6 +185,17 @@ def figures(folder, floor, log):
             f"{', '.join(ratios['judged'])}, lower {ratios['figure_db']:.2f} dB; "
             f"printed {suppressed:.2f} dB, the lower of magnitude and judged")
 
+    # loop-off reference drift
+    drift = measure.ripple_drift(off.t, off.vout, *windows["off"], off.t_p1)
+    log(f"reference drift: loop-off ripple {drift['first'] * 1e3:.4f} mV in the first measured period, "
+        f"{drift['last'] * 1e3:.4f} mV in the last, {drift['change_db']:+.3f} dB; per period, mV: "
+        + " ".join(f"{value * 1e3:.3f}" for value in drift["magnitudes"]))
+    if measure.clipped(off.t, off.vout, *windows["off"], CLIP):
+        log("reference_drift_db omitted: the loop-off output clips")
+        drifted = None
+    else:
+        drifted = abs(drift["change_db"])
+
     # settling
     try:
         record = measure.settle_record(on.t, on.vout, on.t_start, on.t_p1, floor=SETTLE_FLOOR)
@@ -206,7 +217,7 @@ def figures(folder, floor, log):
         + ", ".join(f"{name} {measure.time_mean(on.t, getattr(on, name), *windows['on']) * 1e6:.3f} uA"
                     for name in ("i_vdda", "i_vddd", "i_plate")))
 
-    return {"tone_gain_db": (tone, 3), "suppression_db": (suppressed, 2),
+    return {"tone_gain_db": (tone, 3), "suppression_db": (suppressed, 2), "reference_drift_db": (drifted, 3),
             "settle_periods": (settle, 2), "power_mw": (power, 4)}
 
 

@@ -119,6 +119,22 @@ def _fit(columns, values):
     return coefficients
 
 
+def _period_magnitudes(grid, values, count, t_p1, period):
+    """10 kHz magnitude of each of count whole periods on a uniform grid, the tone already removed."""
+    per_period = grid.size // count
+    values = values.reshape(count, per_period)
+
+    # drift from neighbouring means
+    local = grid[:per_period]
+    ramp = (local - local.mean()) / period
+    values = values - np.outer(np.gradient(values.mean(axis=1)), ramp)
+
+    # one fit per period, all on the same basis
+    basis = np.column_stack([np.ones(per_period)] + _spin_columns(local, t_p1, period))
+    solved = np.linalg.pinv(basis) @ values.T
+    return np.hypot(solved[1], solved[2])
+
+
 def time_mean(t, v, t0, t1):
     """Time average of the piecewise-linear waveform over [t0, t1]."""
     inside = (t > t0) & (t < t1)
@@ -234,17 +250,7 @@ def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=T
     spin = _spin_columns(grid, t_p1, period)
     coefficients = _fit(_drift_columns(grid[tail]) + [c[tail] for c in tone + spin], values[tail])
     values = values - sum(k * column for k, column in zip(coefficients[2:2 + len(tone)], tone))
-    values = values.reshape(count, per_period)
-
-    # drift from neighbouring means
-    local = grid[:per_period]
-    ramp = (local - local.mean()) / period
-    values = values - np.outer(np.gradient(values.mean(axis=1)), ramp)
-
-    # one fit per period, all on the same basis
-    basis = np.column_stack([np.ones(per_period)] + _spin_columns(local, t_p1, period))
-    solved = np.linalg.pinv(basis) @ values.T
-    magnitudes = np.hypot(solved[1], solved[2])
+    magnitudes = _period_magnitudes(grid, values, count, t_p1, period)
 
     final = float(np.mean(magnitudes[-final_periods:]))
     if final <= 0:
@@ -272,6 +278,42 @@ def settle_record(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=T
 def settle_periods(t, v, t_start, t_p1, period=SPIN_PERIOD, final_periods=10, f=TONE, tolerance_db=1.0, floor=0.0):
     """Periods from t_start to the start of the first period from which every period stays within 1 dB of final."""
     return settle_record(t, v, t_start, t_p1, period, final_periods, f, tolerance_db, floor)["periods"]
+
+
+def ripple_drift(t, v, t0, t1, t_p1, period=SPIN_PERIOD, f=TONE):
+    """10 kHz magnitude of each whole period in [t0, t1], and the change from the first period to the last.
+
+    Each period is measured as in settle_record, with the tone fitted over the whole window. A single
+    period holds a tenth of the tone, so any error in the fitted tone lands in the first and last
+    periods, and the fit differs in two ways. The ripple may grow or shrink across the window, so the
+    spin harmonics are also fitted times a ramp: without them the tone takes up part of a changing
+    ripple, and a 1 dB decay reads 0.85 to 0.91 dB. The drift is fitted to second order, so that the
+    output's own settling after the release does not bend the tone.
+    """
+    t, v = _record(t, v)
+    t_p1, period, f = _scalar(t_p1, "P1 start"), _positive(period, "spin period"), _positive(f, "tone frequency")
+    t0, t1 = _scalar(t0, "window start"), _scalar(t1, "window end")
+    count = round((t1 - t0) / period)
+    if count < 3 or abs(t1 - t0 - count * period) > 1e-6 * period:
+        raise ValueError(f"window of {(t1 - t0) / period:.6g} periods is not 3 or more whole periods")
+    _window(t, t0, t1, min_samples=SAMPLES_PER_PERIOD * count)
+    grid = t0 + (np.arange(count * POINTS_PER_PERIOD) + 0.5) * period / POINTS_PER_PERIOD
+    values = np.interp(grid, t, v)
+
+    # tone and its first harmonics over the window
+    tone = [column for n in range(1, TONE_HARMONICS + 1) for column in _tone_columns(grid, n * f)]
+    spin = _spin_columns(grid, t_p1, period)
+    drift = _drift_columns(grid)
+    drift.append(drift[1] ** 2)
+    change = [column * drift[1] for column in spin]
+    coefficients = _fit(drift + tone + spin + change, values)
+    values = values - sum(k * column for k, column in zip(coefficients[3:3 + len(tone)], tone))
+
+    magnitudes = _period_magnitudes(grid, values, count, t_p1, period)
+    first, last = float(magnitudes[0]), float(magnitudes[-1])
+    if first <= 0 or last <= 0:
+        raise ValueError("the first or last period carries no 10 kHz component")
+    return {"magnitudes": magnitudes, "first": first, "last": last, "change_db": 20 * math.log10(last / first)}
 
 
 def power_mw(t, i_vdda, i_vddd, vdda, vddd, i_plate, t0, t1):

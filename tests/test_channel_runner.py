@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -20,7 +21,7 @@ wrdata @OUT@ v(outp,outn) v(hall) v(c) v(rst_n) i(vdda) i(vddd) i(vplate)
 .endc
 .end
 """
-FIGURES = ["tone_gain_db", "suppression_db", "settle_periods", "power_mw"]
+FIGURES = ["tone_gain_db", "suppression_db", "reference_drift_db", "settle_periods", "power_mw"]
 PRESET_TEMPLATE = TEMPLATE.replace(".endc", "wrdata preset.dat gate_diff gate_cm tie en int_i int_q\n.endc")
 PRESET_FIGURES = ["settle_periods", "tone_gain_db", "ripple_mv", "gate_diff_start_mv", "gate_diff_release_mv",
                   "gate_diff_enable_mv"]
@@ -65,11 +66,12 @@ def test_known_figures(bench, tmp_path):
     done, figures, log = bench()
     assert done.returncode == 0, done.stderr
     assert list(figures) == FIGURES
-    assert len(done.stdout.splitlines()) == 4
+    assert len(done.stdout.splitlines()) == 5
     assert figures["tone_gain_db"] == pytest.approx(fake_ngspice.GAIN_DB, abs=0.01)
     lower = min(20 * math.log10(ratio) for ratio in fake_ngspice.FINAL_RATIO)
     assert figures["suppression_db"] == pytest.approx(lower, abs=0.05)
     assert figures["settle_periods"] == pytest.approx(fake_ngspice.SETTLE, abs=0.01)
+    assert figures["reference_drift_db"] < 0.02
     power = ((fake_ngspice.I_VDDA - fake_ngspice.I_PLATE) * 3.3 + fake_ngspice.I_VDDD * 1.2) * 1e3
     assert figures["power_mw"] == pytest.approx(power, abs=1e-3)
 
@@ -81,11 +83,13 @@ def test_known_figures(bench, tmp_path):
         init = (tmp_path / "run" / name / ".spiceinit").read_text()
         assert "set num_threads=1" in init and "num_threads=4" not in init
     assert "in-phase 40.0" in log and "quadrature 33.9" in log and "judged above 5 mV" in log
+    magnitude = math.hypot(*fake_ngspice.RIPPLE_OFF) * 4 / math.pi * 1e3
+    assert reference_magnitudes(log) == pytest.approx((magnitude, magnitude), rel=0.005)
     # 48 whole periods from the first P1 a quarter period after rst_n, 10 of them final
     assert "the latest that this run can judge is 38.25 periods" in log
 
 
-@pytest.mark.parametrize("mode", ["exit1_off", "garbage", "short", "error_log", "no_data"])
+@pytest.mark.parametrize("mode", ["exit1_off", "garbage", "garbage_off", "short", "error_log", "no_data"])
 def test_failed_simulation_fails(bench, mode):
     done, figures, log = bench(mode)
     assert done.returncode != 0
@@ -104,6 +108,24 @@ def test_clipped_reference_omits_suppression(bench):
     assert done.returncode == 0, done.stderr
     assert list(figures) == ["tone_gain_db", "settle_periods", "power_mw"]
     assert "loop-off output clips" in log
+    assert "reference_drift_db omitted" in log
+
+
+@pytest.mark.parametrize("mode, sign", [("reference_falls", -1), ("reference_grows", 1)])
+def test_reference_drift_known(bench, mode, sign):
+    done, figures, log = bench(mode)
+    assert done.returncode == 0, done.stderr
+    assert list(figures) == FIGURES
+    assert figures["reference_drift_db"] == pytest.approx(fake_ngspice.DRIFT_DB, abs=0.05)
+    first = math.hypot(*fake_ngspice.RIPPLE_OFF) * 4 / math.pi * 1e3
+    last = first * 10 ** (sign * fake_ngspice.DRIFT_DB / 20)
+    assert reference_magnitudes(log) == pytest.approx((first, last), rel=0.005)
+
+
+def reference_magnitudes(log):
+    found = re.search(r"loop-off ripple ([0-9.]+) mV in the first measured period, ([0-9.]+) mV in the last", log)
+    assert found, "no reference drift line in the log"
+    return float(found[1]), float(found[2])
 
 
 def test_unsettled_loop_omits_settling(bench):

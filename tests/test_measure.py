@@ -203,6 +203,46 @@ def test_settle_record_too_short(t):
         measure.settle_periods(t, v, 3.0e-3, T_P1)
 
 
+# loop-off reference drift
+
+def drifting_ripple(t, t0, change_db, ripple=30e-3):
+    """Square ripple whose amplitude changes by change_db from the first period's middle to the last one's."""
+    c, q = carriers(t, T_P1)
+    middle = t0 + PERIOD / 2
+    amplitude = ripple * 10 ** (change_db / 20 * (t - middle) / (9 * PERIOD))
+    return amplitude * (0.8 * c + 0.6 * q) + 0.7 * np.sin(2 * np.pi * 1e3 * t + 1.0) + 0.1 + 0.02 * t / 1e-3
+
+
+@pytest.mark.parametrize("t0", [1e-3, 1.03e-3, 1.517e-3])
+@pytest.mark.parametrize("change_db", [-1.0, 1.0])
+def test_ripple_drift_known(t, t0, change_db):
+    drift = measure.ripple_drift(t, drifting_ripple(t, t0, change_db), t0, t0 + 10 * PERIOD, T_P1)
+    assert drift["change_db"] == pytest.approx(change_db, abs=0.05)
+    assert drift["first"] == pytest.approx(FUNDAMENTAL * 30e-3, rel=0.005)
+    assert drift["last"] == pytest.approx(FUNDAMENTAL * 30e-3 * 10 ** (change_db / 20), rel=0.005)
+    assert drift["magnitudes"].size == 10
+    assert np.all(np.diff(drift["magnitudes"]) * change_db > 0)
+
+
+def test_ripple_drift_flat(t):
+    drift = measure.ripple_drift(t, drifting_ripple(t, 1.03e-3, 0.0), 1.03e-3, 2.03e-3, T_P1)
+    assert abs(drift["change_db"]) < 0.01
+    assert np.ptp(drift["magnitudes"]) < 0.002 * drift["first"]
+
+
+def test_ripple_drift_through_settling(t):
+    # the output still settling by 10 mV at the window's start, against 30 mV of square ripple
+    t0 = 1.03e-3
+    v = drifting_ripple(t, t0, -1.0) + 10e-3 * np.exp(-(t - t0) / (3 * PERIOD))
+    assert measure.ripple_drift(t, v, t0, t0 + 10 * PERIOD, T_P1)["change_db"] == pytest.approx(-1.0, abs=0.05)
+
+
+@pytest.mark.parametrize("t1", [1e-3 + 9.5 * PERIOD, 1e-3 + 2 * PERIOD, 1e-3, 1e-3 - 10 * PERIOD, float("nan")])
+def test_ripple_drift_window_of_whole_periods(t, t1):
+    with pytest.raises(ValueError):
+        measure.ripple_drift(t, drifting_ripple(t, 1e-3, 0.0), 1e-3, t1, T_P1)
+
+
 # power
 
 def test_power_known(t):
@@ -276,6 +316,8 @@ def test_bad_input_fails(t, case):
         measure.power_mw(series, v, v, 3.3, 1.2, v, t0, t1)
     with pytest.raises(ValueError):
         measure.settle_periods(series, v, t0, T_P1)
+    with pytest.raises(ValueError):
+        measure.ripple_drift(series, v, t0, t1, T_P1)
 
 
 def test_short_windows_fail(t):

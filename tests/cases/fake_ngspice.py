@@ -19,6 +19,9 @@ FINAL_RATIO = (100.0, 50.0)
 # 1.45 mV final, 25 times that decaying by half a period: within the runner's 2 mV floor from k = 5
 SETTLE = 5 + 0.25
 I_VDDA, I_VDDD, I_PLATE = 520e-6, 15e-6, 200e-6
+# loop-off ripple falling or growing by this much from the first measured period's middle to the last one's
+DRIFT_DB = 1.0
+WINDOW_OFF = (0.3e-3, 1.3e-3)
 # preset-charge run: 10 mV across the input nodes at the start, gone 1 us after the ties close
 GATE_START = 10e-3
 T_RELEASE = T_RST + 2 * PERIOD
@@ -40,6 +43,11 @@ def record(stop, loop_on, mode):
         ripple = sum(a / r * scale * carrier for a, r, carrier in zip(RIPPLE_OFF, FINAL_RATIO, (c, q)))
     else:
         ripple = RIPPLE_OFF[0] * c + RIPPLE_OFF[1] * q
+        if mode in ("reference_falls", "reference_grows"):
+            middle = WINDOW_OFF[0] + PERIOD / 2
+            span = WINDOW_OFF[1] - WINDOW_OFF[0] - PERIOD
+            change = DRIFT_DB if mode == "reference_grows" else -DRIFT_DB
+            ripple = ripple * 10 ** (change / 20 * (t - middle) / span)
     amplitude = 10 ** (GAIN_DB / 20)
     if mode == "clip_off" and not loop_on:
         amplitude *= 1.8 / 0.65
@@ -72,7 +80,7 @@ def main():
         return 0
     if mode == "no_data":
         return 0
-    if mode == "garbage" and loop_on:
+    if (mode == "garbage" and loop_on) or (mode == "garbage_off" and not loop_on):
         Path(out).write_text("0.0 1.0 0.0 2.0\nthis is not a number\n")
         return 0
     if mode == "short":
