@@ -67,6 +67,17 @@ three planted faults are caught: `gm_i_crossed` drives `pm_rrl` negative at
 every corner, `sense_trim_after_chopper` lifts the residual ripple over its
 limit, and `seq_read_open_late` gives `seq_bench` failures.
 
+Two rows of the project's own guard the suppression's reference:
+`reference_drift` (every corner) and `reference_drift_mismatch` (the three
+tt seeds) hold the loop-off run's 10 kHz ripple in its first and last
+measured periods within 0.5 dB, printed by `channel` as
+`reference_drift_db`. They came after the sign-off run above. In one
+`channel` run at tt with the code of commit 9754784 (`signoff sim`, no seeds, 813 and
+213 s of CPU for the two ngspice runs) the ripple reads 111.72 mV in the
+first period and 112.47 mV in the last, 0.057 dB, with the ten periods
+between 111.23 and 112.47 mV; the other corners and the seeds have not run
+with it yet.
+
 The model (`model/lacspin_model.sv`) takes every parameter from block decks
 that the `channel` and `residual` benches run at their own corner and sample
 (`scripts/model_params.py`). Its suppression agrees with the transistors'
