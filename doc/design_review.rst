@@ -6,7 +6,7 @@ fixed in the plan. A second reading of the plan raised three more cases (S1 to
 S3 below), the first whole-channel runs found two more (T1, T2), the review of
 the first landing found nine (F1 to F9), drawing and closing the corners
 found five (P1, X1, X2, C1, C2), and the sequencer's checks and the model found
-the rest (Q1, Q2, M1 to M3). This table records each case, what was built for
+Q1, Q2 and M1 to M3, and the review of the second landing found G1 and G2. This table records each case, what was built for
 it, and the run that covers it. Unless a row says otherwise, figures come from
 the sign-off run of the current design (``signoff run signoff/lacspin.toml`` through ``.ci/run`` in a clean clone),
 with ``stage1`` extracted from its layout and the other blocks schematics with
@@ -240,3 +240,13 @@ low is cosmetic or bench-only.
      - high
      - The held decks of a mismatch sample run on the corner's nominal models; the offset and error-current decks keep the sample's mismatch (pending ``model_held_nominal``).
      - ``residual`` at tt: 30 of 30 samples, 0.028 to 0.328 uV (run on 342168f); ``make residual-seeds`` over 100 samples (``doc/model_records.md``)
+   * - G1
+     - The input nodes have no DC path of their own: the held benches run the pair with its gates at 1 to 13 mV on rshunt, and without it at 2.95 V at ss_hot or with no operating point at ff and 125 C.
+     - high
+     - None landed. A current-limited path across each Cfb (PMOS in a vcm well on the input node, NMOS on the feedback side, gates from replicas at vcm) held the gates within 6.3 mV at the four corners without rshunt, but rectified the chopped output into the input nodes and the channel's ripple ran away (pending ``input_node_dc``).
+     - ``input_op``, ``gain`` and ``channel`` at tt on the tried path, hand runs (``doc/notes/stage1_dc_path_attempt.rst``)
+   * - G2
+     - The extracted wiring across Cfb (2.26 fF beside 40 fF) puts the held gain at 59.49 to 59.59 dB, 0.41 dB inside the limit.
+     - medium
+     - None landed; Cfb is to be set from the extracted gain together with G1's path (5.0 um square gave 59.99 to 60.09 dB with the tried path).
+     - ``gain`` at the four corners (pending ``gain_extracted_centre``)
