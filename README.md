@@ -71,12 +71,9 @@ Two rows of the project's own guard the suppression's reference:
 `reference_drift` (every corner) and `reference_drift_mismatch` (the three
 tt seeds) hold the loop-off run's 10 kHz ripple in its first and last
 measured periods within 0.5 dB, printed by `channel` as
-`reference_drift_db`. They came after the sign-off run above. In one
-`channel` run at tt with the code of commit 9754784 (`signoff sim`, no seeds, 813 and
-213 s of CPU for the two ngspice runs) the ripple reads 111.72 mV in the
-first period and 112.47 mV in the last, 0.057 dB, with the ten periods
-between 111.23 and 112.47 mV; the other corners and the seeds have not run
-with it yet.
+`reference_drift_db`. In the sign-off run on b751cae (below) it reads 0.057,
+0.029, 0.049 and 0.056 dB at tt, ss_hot, ss_cold and ff_cold and 0.008,
+0.003 and 0.081 dB on the three seeds.
 
 The model (`model/lacspin_model.sv`) takes every parameter from block decks
 that the `channel` and `residual` benches run at their own corner and sample
@@ -112,10 +109,11 @@ judged by `scripts/spin_check.py`, which also fails the run on a gap with no
 bias switch on or on a plate still moving at a read-close edge. The
 `sense_error` rows hold the mean and 3 sigma of ten fixed mismatch seeds at
 each corner within the 17 pA budget. The `bias_leaf` row holds VCM at 0.394
-of vdda within 2%. The figures come from `signoff sim signoff/lacspin.toml
-BENCH --corner C` on the schematic without rshunt, one run a corner; CPU is
-user and system time of that whole command, on a machine shared with other
-simulations.
+of vdda within 2%. The figures come from the sign-off run on b751cae
+(`signoff run signoff/lacspin.toml` in the working tree, schematic); the CPU
+figures come from earlier `signoff sim signoff/lacspin.toml BENCH --corner C`
+runs, user and system time of that whole command on a machine shared with
+other simulations.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
@@ -124,7 +122,7 @@ simulations.
 | plate_current_high | at most 220 uA | 203.28 | 202.31 | 201.77 | 204.60 |
 | sense_error_in_phase | -17 to 17 pA | -0.93 to 1.83 | -1.09 to 2.10 | -0.99 to 1.92 | -0.91 to 1.80 |
 | sense_error_quadrature | -17 to 17 pA | -1.96 to 2.44 | -2.44 to 2.99 | -1.84 to 2.32 | -1.84 to 2.32 |
-| vcm_ratio | 0.38612 to 0.40188 | 0.39409 | 0.39409 | 0.39423 | 0.39406 |
+| vcm_ratio | 0.38612 to 0.40188 | 0.39408 | 0.39409 | 0.39422 | 0.39406 |
 
 | bench | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
@@ -145,7 +143,9 @@ and 125 C the amplifier's held benches lose their operating point (gain 52.47
 and 57.64 dB), because stage1's input nodes rest on leakage in a held bench;
 every other crossing meets its rows, and the level shifters at ss, 1.08 V
 into 3.6 V switch within 3.42 ns. This is not mended yet and stands in
-`signoff/pending`. With the loop enabled after a long time disabled, the
+`signoff/pending`. A current-limited DC path across Cfb was drawn and run,
+but it rectified the chopped output into the input nodes and was not landed
+(`doc/notes/stage1_dc_path_attempt.rst`). With the loop enabled after a long time disabled, the
 ripple settles in 15.04 periods from a preset charge (`make preset-charge`)
 and 15.24 periods after an `rrl_en` edge (`make restart-enable`), hand runs at
 tt on the schematic (`doc/notes/preset_charge.rst`).
@@ -167,6 +167,10 @@ machine:
 | loop on | 1010 | 952 | 1007 | 1013 | 988 | 999 | 1000 |
 | loop off | 267 | 256 | 273 | 291 | 273 | 281 | 273 |
 
+In the sign-off run on b751cae (eight cores, nothing else simulating) the
+same runs took 838 and 217 s at tt, 816 and 205 at ss_hot, 866 and 215 at
+ss_cold, 896 and 244 at ff_cold and 862 to 869 and 221 to 230 on the seeds;
+that whole run took 172 CPU minutes and 28 minutes of wall time.
 In the earlier clean-clone run on 3909cf8, with nothing else on the machine,
 the same runs took 863 and 207 s at tt, 0.53 of the first cut's 2027 s, not the
 third that was aimed at; the attempts and where the steps go are in
