@@ -362,7 +362,7 @@ set ynext [centred_row {
     {sg13_hv_pmos 10 1 1 cy vg2 cb}
     {sg13_hv_pmos 10 1 1 cx o1n cb}
     {sg13_hv_pmos 10 2 1 cb ib vdda}
-    {sg13_hv_pmos 4 12 1 cmo cmo vdda}
+    {sg13_hv_pmos 4 4 1 cmo cmo vdda}
 } $ynext 1 vdda]
 
 # NMOS on the substrate at vss. Mirrored about the centre line: folding sinks, cascodes, the
@@ -406,7 +406,7 @@ set ynext [centred_row {
 } {
     {sg13_hv_nmos 2 2 1 cx cx vss}
     {sg13_hv_nmos 2 2 1 cy cy vss}
-    {sg13_hv_nmos 2 2 1 cmo cx vss}
+    {sg13_hv_nmos 6 2 1 cmo cx vss}
 } $ynext 0 vss]
 
 # transconductor pairs, each in its own well tied to its source

@@ -396,7 +396,7 @@ N 2300 880 2300 1000 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1880 -820 0 0 {name=MS1 l=12u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1860 -820 0 1 {name=l103 lab=cmi}
 C {lab_pin.sym} 1900 -820 0 0 {name=l104 lab=vdda}
-T {15 uA, low gm and 144 um2 for 1/f, 3x the CMFB diode} 1940 -850 0 0 0.2 0.2 {}
+T {15 uA, low gm and 144 um2 for 1/f, as the CMFB diode} 1940 -850 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2320 -820 0 1 {name=MS2 l=12u w=12u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2340 -820 0 0 {name=l105 lab=cmi}
 C {lab_pin.sym} 2300 -820 0 1 {name=l106 lab=vdda}
@@ -515,12 +515,15 @@ T {sense diode} 2700 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 850 0 0 {name=MNY l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 850 0 0 {name=l156 lab=vss}
 T {reference diode, balances the pairs} 2860 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 850 0 0 {name=MNXM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 850 0 0 {name=MNXM l=2u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 850 0 0 {name=l157 lab=vss}
-T {5 uA into the source bias} 3260 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -820 0 0 {name=MPD l=12u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {15 uA into the source bias, 3x the sense diode} 3260 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 -820 0 0 {name=MPD l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 3320 -820 0 0 {name=l158 lab=vdda}
-T {source bias diode; cmo joins cmi at the level above, a loop-test point} 3340 -720 0 0 0.2 0.2 {}
+T {source bias diode at the sources' current and W/L:
+a ninth of their gate keeps the pole at cmo
+far above the CM loop's unity gain;
+cmo joins cmi at the level above} 3340 -720 0 0 0.2 0.2 {}
 
 N 120 330 120 820 {lab=vbn}
 N 80 850 80 790 {lab=vbn}
