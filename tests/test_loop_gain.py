@@ -80,35 +80,22 @@ def test_plain_voltage_break_loses_the_pole():
     assert result["pm_deg"] > expected + 20
 
 
-def test_each_injection_alone_is_not_the_loop():
-    expected, _ = analytic_margin()
+def wrong_readings():
+    """Each injection alone, a reversed ammeter and swapped sides: none of them is the loop."""
     v_a, v_b, i_a = readings()
-    voltage_only = [-a / b for a, b in zip(v_a, v_b)]
-    current_only = [ia / (1 - ia) for ia in i_a]
-    for alone in (voltage_only, current_only):
-        try:
-            result, _ = loop_gain.margin(FREQUENCIES, alone)
-        except ValueError:
-            continue
-        assert abs(result["pm_deg"] - expected) > 5
+    return {
+        "voltage only": [-a / b for a, b in zip(v_a, v_b)],
+        "current only": [ia / (1 - ia) for ia in i_a],
+        "reversed ammeter": loop_gain.double_injection(v_a, v_b, [-value for value in i_a]),
+        "swapped sides": loop_gain.double_injection(v_b, v_a, i_a),
+    }
 
 
-def test_reversed_ammeter_is_caught():
+@pytest.mark.parametrize("case", ["voltage only", "current only", "reversed ammeter", "swapped sides"])
+def test_wrong_readings_are_not_the_loop(case):
     expected, _ = analytic_margin()
-    v_a, v_b, i_a = readings()
-    loop = loop_gain.double_injection(v_a, v_b, [-value for value in i_a])
     try:
-        result, _ = loop_gain.margin(FREQUENCIES, loop)
-    except ValueError:
-        return
-    assert abs(result["pm_deg"] - expected) > 5
-
-
-def test_swapped_sides_are_caught():
-    expected, _ = analytic_margin()
-    v_a, v_b, i_a = readings()
-    try:
-        result, _ = loop_gain.margin(FREQUENCIES, loop_gain.double_injection(v_b, v_a, i_a))
+        result, _ = loop_gain.margin(FREQUENCIES, wrong_readings()[case])
     except ValueError:
         return
     assert abs(result["pm_deg"] - expected) > 5
