@@ -208,10 +208,12 @@ def number(value):
 
 
 def limits(root):
-    """Row limits from the locked file, as text for the page: {row: (figure, limit, unit)}."""
-    text = (root / "signoff/lacspin.limits.toml").read_text()
+    """Row limits, the locked file's and then the project's own, as text: {row: (figure, limit, unit)}."""
+    blocks = [block for name in ("signoff/lacspin.limits.toml", "signoff/lacspin.toml")
+              for block in (root / name).read_text().split("[[spec]]")[1:]]
     rows = {}
-    for block in text.split("[[spec]]")[1:]:
+    for block in blocks:
+        block = re.split(r"^\[", block, maxsplit=1, flags=re.M)[0]   # up to the next table
         fields = dict(re.findall(r'^(\w+) = (.+)$', block, re.M))
         name = fields.get("name", "").strip('"')
         bounds = []
@@ -281,7 +283,7 @@ def write_page(root, results, page, cpu_total):
     out.append("")
 
     # rows at each crossing
-    out += ["## Rows", "", "Each locked row that a bench judges, at every crossing.", ""]
+    out += ["## Rows", "", "Each row that a bench judges, at every crossing: the locked rows, then the project's own.", ""]
     judged = sorted({row for r in results for row in r.get("rows", {})}, key=list(rows).index)
     out += ["| row | limit | unit | " + " | ".join(name for name, *_ in CROSSINGS) + " |",
             "|---|---|---|" + "---|" * len(CROSSINGS)]

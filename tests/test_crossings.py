@@ -66,3 +66,19 @@ def test_refresh_keeps_a_missed_row_as_a_result(tmp_path):
 def test_measure_that_found_nothing_is_none():
     figures, _ = crossings.parse_output("gain ff_hot_low: gain_db=58.4, bw_hz=none\n", "gain")
     assert figures == {"gain_db": 58.4, "bw_hz": None}
+
+
+def test_limits_read_locked_and_own_rows(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff/lacspin.limits.toml").write_text(
+        '[[spec]]\nname = "gain"\nfigure = "gain.gain_db"\nmin = 59\nmax = 61\nunit = "dB"\n'
+        '[[spec]]\nname = "hold"\nfigure = "seq_flow.hold_ns"\nmin = 0\nunit = "ns"\n')
+    (tmp_path / "signoff/lacspin.toml").write_text(
+        'include = "signoff/lacspin.limits.toml"\nname = "lacspin"\n'
+        '[[spec]]\nname = "spin_overlap"\nfigure = "spin.overlap_ticks"\nmax = 0\nunit = "ticks"\n\n'
+        '[[bench]]\nname = "channel"\ncommand = "x"\n')
+    rows = crossings.limits(tmp_path)
+    assert list(rows) == ["gain", "hold", "spin_overlap"]
+    assert rows["gain"] == ("gain.gain_db", "at least 59, at most 61", "dB")
+    assert rows["hold"] == ("seq_flow.hold_ns", "at least 0", "ns")
+    assert rows["spin_overlap"] == ("spin.overlap_ticks", "at most 0", "ticks")

@@ -25,50 +25,31 @@ Each block's shortest benches run once, outside CI, at the crossings that the sp
 | noise | `noise` |
 | control drivers and spin | `spin`, `ctrl_drive` |
 
-Runs: 130 of 10 crossings by 13 benches, one at a time, 40 minutes of CPU in all.
+Runs: 130 of 10 crossings by 13 benches, one at a time, 42 minutes of CPU in all.
 
 ## Rows missed, benches that failed and doubtful operating points
 
-| crossing | bench | what |
-|---|---|---|
-| ff_hot_low | `gain` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_hot_low | `gain` | row gain missed on the schematic: 52.46855 dB (at least 59, at most 61) at ff_hot_low |
-| ff_hot_low | `loop_amp` | no result: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_hot_low/loop_amp/spec/loop_amp/ff_hot_low/run.log |
-| ff_hot_low | `loop_amp` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient, time step too small |
-| ff_hot_low | `loop_cm1` | no result: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_hot_low/loop_cm1/spec/loop_cm1/ff_hot_low/run.log |
-| ff_hot_low | `loop_cm1` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_hot_low | `loop_cm2` | no result: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_hot_low/loop_cm2/spec/loop_cm2/ff_hot_low/run.log |
-| ff_hot_low | `loop_cm2` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_hot_low | `loop_rrl` | no result: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_hot_low/loop_rrl/spec/loop_rrl/ff_hot_low/run.log |
-| ff_hot_low | `loop_rrl` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient, time step too small |
-| ff_hot_low | `noise` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_hot_low | `noise` | row noise missed on the schematic: 20.79 nV/rtHz (at most 20) at ff_hot_low |
-| ff_wcs_hot | `gain` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_wcs_hot | `gain` | row gain missed on the schematic: 57.64088 dB (at least 59, at most 61) at ff_wcs_hot |
-| ff_wcs_hot | `loop_amp` | no result: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_wcs_hot/loop_amp/spec/loop_amp/ff_wcs_hot/run.log |
-| ff_wcs_hot | `loop_amp` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_wcs_hot | `loop_cm1` | no result: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_wcs_hot/loop_cm1/spec/loop_cm1/ff_wcs_hot/run.log |
-| ff_wcs_hot | `loop_cm1` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_wcs_hot | `loop_cm2` | no result: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_wcs_hot/loop_cm2/spec/loop_cm2/ff_wcs_hot/run.log |
-| ff_wcs_hot | `loop_cm2` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_wcs_hot | `loop_rrl` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| ff_wcs_hot | `noise` | ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
+None.
 
 ## Rows
 
-Each locked row that a bench judges, at every crossing.
+Each row that a bench judges, at every crossing: the locked rows, then the project's own.
 
 | row | limit | unit | ss_cold | ff_hot_low | ss_bcs | ss_bcs_cold | ss_bcs_hot | ff_wcs | ff_wcs_cold | ff_wcs_hot | ss_shift_cold | ss_shift_hot |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| gain | at least 59, at most 61 | dB | 59.59 | 52.47 (missed on the schematic) | 59.49 | 59.49 | 59.47 | 59.58 | 59.59 | 57.64 (missed on the schematic) | 59.59 | 59.57 |
-| noise | at most 20 | nV/rtHz | 8.92 | 20.79 (missed on the schematic) | 11.04 | 9.06 | 14.13 | 10.38 | 8.51 | 13.36 | 8.84 | 13.72 |
-| noise_stretch | at most 12 (stretch) | nV/rtHz | 8.92 | 20.79 (missed on the schematic) | 11.04 | 9.06 | 14.13 (missed on the schematic) | 10.38 | 8.51 | 13.36 (missed on the schematic) | 8.84 | 13.72 (missed on the schematic) |
-| pm_amp | at least 55 | deg | 89.57 |  | 89.1 | 89.11 | 89.07 | 89.6 | 89.67 |  | 89.59 | 89.41 |
-| pm_cm1 | at least 55 | deg | 85.81 |  | 74.64 | 75.05 | 73.19 | 84.51 | 85.12 |  | 85.41 | 82.77 |
-| pm_cm2 | at least 55 | deg | 85.9 |  | 76.49 | 77.6 | 75.07 | 83.86 | 85.37 |  | 86.19 | 83.07 |
-| pm_int | at least 55 | deg | 81.48 | 82.52 | 81.67 | 80.91 | 82.51 | 82.12 | 81.41 | 82.93 | 81.46 | 82.94 |
-| pm_int_cm | at least 55 | deg | 82.58 | 64.22 | 71.62 | 75.59 | 64.17 | 80.11 | 82.56 | 75.12 | 82.43 | 74.98 |
-| pm_rrl | at least 55 | deg | 88.79 |  | 88.42 | 88.48 | 88.29 | 88.79 | 88.84 | 88.63 | 88.79 | 88.63 |
+| gain | at least 59, at most 61 | dB | 59.59 | 59.46 | 59.49 | 59.49 | 59.47 | 59.58 | 59.59 | 59.57 | 59.59 | 59.57 |
+| noise | at most 20 | nV/rtHz | 9.02 | 13.98 | 11.15 | 9.16 | 14.36 | 10.48 | 8.6 | 13.5 | 8.94 | 13.92 |
+| noise_stretch | at most 12 (stretch) | nV/rtHz | 9.02 | 13.98 (missed on the schematic) | 11.15 | 9.16 | 14.36 (missed on the schematic) | 10.48 | 8.6 | 13.5 (missed on the schematic) | 8.94 | 13.92 (missed on the schematic) |
+| pm_amp | at least 55 | deg | 89.54 | 89.16 | 89.09 | 89.08 | 89.06 | 89.58 | 89.63 | 89.49 | 89.56 | 89.4 |
+| pm_cm1 | at least 55 | deg | 73.35 | 59.73 | 61.86 | 63.36 | 60.05 | 70.65 | 72.43 | 68.47 | 72.93 | 68.86 |
+| pm_cm2 | at least 55 | deg | 92.42 | 84.95 | 86.27 | 86.72 | 85.5 | 91.83 | 92.08 | 90.99 | 92.53 | 91.44 |
+| pm_int | at least 55 | deg | 81.49 | 82.54 | 81.67 | 80.91 | 82.52 | 82.13 | 81.41 | 82.94 | 81.47 | 82.94 |
+| pm_int_cm | at least 55 | deg | 82.58 | 64.22 | 71.62 | 75.59 | 64.18 | 80.11 | 82.56 | 75.12 | 82.43 | 74.99 |
+| pm_rrl | at least 55 | deg | 88.81 | 88.35 | 88.44 | 88.49 | 88.31 | 88.82 | 88.86 | 88.7 | 88.81 | 88.66 |
+| vcm_ratio | at least 0.38612, at most 0.40188 | of vdda | 0.3942 | 0.394 | 0.3941 | 0.3942 | 0.394 | 0.394 | 0.3941 | 0.3939 | 0.3941 | 0.394 |
+| spin_overlap | at most 0 | ticks | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| plate_current_low | at least 180 | uA | 199.1 | 200.7 | 200.5 | 200.5 | 200.6 | 200.7 | 200.6 | 200.7 | 200.6 | 200.6 |
+| plate_current_high | at most 220 | uA | 201.8 | 203.5 | 203.2 | 203.2 | 203.4 | 203.4 | 203.3 | 203.5 | 203.3 | 203.3 |
 
 ## Figures by crossing
 
@@ -78,19 +59,19 @@ Slow and cold at low supply.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.183, idd_vcm_ua 5.037, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 18 | gain_db 59.59, bw_hz 4.425e+04 |
-| `loop_amp` | 13 | f_unity 4.859e+04, phase_unity -90.42, phase_low -23.31, pm_deg 89.58, unity_hz 4.859e+04, t_20hz 59.81, t_1khz 33.71, t_1mhz -26.32 |
-| `loop_cm1` | 12 | f_unity 4.82e+06, phase_unity -94.19, phase_low -0.9848, pm_deg 85.81, unity_hz 4.82e+06, t_20hz 69.69, t_1khz 67.29, t_1mhz 11.15 |
-| `loop_cm2` | 12 | f_unity 2.06e+06, phase_unity -94.1, phase_low -0.09328, pm_deg 85.9, unity_hz 2.06e+06, t_20hz 47.94, t_1khz 47.91, t_1mhz 8.688 |
-| `loop_rrl` | 26 | op_vcm_v 1.183, op_out_cm_v 1.156, op_sense_i_lo_v 1.12, op_sense_i_hi_v 1.12, op_sense_q_lo_v 1.129, op_sense_q_hi_v 1.129, op_int_i_lo_v 1.109, op_int_i_hi_v 1.109, op_int_q_lo_v 1.129, op_int_q_hi_v 1.129, unity_i_hz 773.1, phase_i -91.21, low_i -90.88, dc_i_db 134, unity_q_hz 773.1, phase_q -91.21, low_q -90.88, dc_q_db 134, pm_in_phase_deg 88.79, pm_quadrature_deg 88.79, unity_in_phase_hz 773.1, unity_quadrature_hz 773.1, feedback_sign_in_phase 0.9999, feedback_sign_quadrature 0.9999, pm_deg 88.79 |
-| `loop_int` | 13 | fu 7.16e+06, phu -98.52, t0 51.87, loop_dc_db 51.87, unity_hz 7.16e+06, pm_deg 81.48 |
-| `loop_int_cm` | 33 | unity_cmfb_running 4.38e+05, phase_cmfb_running -97.42, unity_trim_running 8428, phase_trim_running -91.26, unity_cmfb_reset 4.34e+05, phase_cmfb_reset -97.22, pm_deg 82.58 |
-| `sense_leaf` | 4 | gm0 1.18e-08, gmq0 1.18e-08, gmp 1.17e-08, gmn 1.17e-08, gmtp 1.18e-08, gmtn 1.18e-08, icm0 1.26e-08, i0 -1.68e-23, gm_dc_ns 11.85, gm_q_ns 11.85, lin_err_pct 0.3387, gm_ratio_edge 0.9898, gm_ratio_tone 0.9985, out_cm_na 12.57, idd_ua 6.828, a_sin 1.18e-13, a_cos -3.03e-16, gm_eff_ns 11.84 |
-| `range_leaf` | 12 | g0db 121.1, xpos 2.262, xneg -2.262, ipos 3.38e-06, ineg -3.38e-06, ipos_x 2.261, ineg_x -2.261, int_swing_v 2.261, loop_range_ua 3.38 |
-| `noise` | 17 | vn_nv 8.92 |
-| `spin` | 30 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 199.1, plate_current_max_ua 201.8, worst_tick 45, source_min_v 0.3494, plate_drift_uv 4.1 |
-| `ctrl_drive` | 16 | rise_max_ns 3.138, fall_max_ns 3.203, high_min_v 3, low_max_v 2.29e-12 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.183, vcm_ratio 0.3942, idd_vcm_ua 5.037, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 16 | gain_db 59.59, bw_hz 4.426e+04 |
+| `loop_amp` | 18 | f_unity 4.858e+04, phase_unity -90.46, phase_low -23.61, pm_deg 89.54, unity_hz 4.858e+04, t_20hz 59.71, t_1khz 33.71, t_1mhz -26.35 |
+| `loop_cm1` | 19 | pm_deg 73.35, unity_hz 3.54e+06, phase_low -0.0482, t_20hz 69.23, t_1khz 66.89, t_1mhz 10.69, unity_crossings 1 |
+| `loop_cm2` | 16 | f_unity 2.88e+06, phase_unity -87.58, phase_low -0.09729, pm_deg 92.42, unity_hz 2.88e+06, t_20hz 48.19, t_1khz 48.16, t_1mhz 9.282 |
+| `loop_rrl` | 30 | op_vcm_v 1.183, op_out_cm_v 1.16, op_sense_i_lo_v 1.12, op_sense_i_hi_v 1.12, op_sense_q_lo_v 1.129, op_sense_q_hi_v 1.129, op_int_i_lo_v 1.109, op_int_i_hi_v 1.109, op_int_q_lo_v 1.129, op_int_q_hi_v 1.129, unity_i_hz 773.1, phase_i -91.19, low_i -89.97, dc_i_db 105.3, unity_q_hz 773.1, phase_q -91.19, low_q -89.97, dc_q_db 105.3, pm_in_phase_deg 88.81, pm_quadrature_deg 88.81, unity_in_phase_hz 773.1, unity_quadrature_hz 773.1, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.81 |
+| `loop_int` | 16 | fu 7.16e+06, phu -98.51, t0 51.9, loop_dc_db 51.9, unity_hz 7.16e+06, pm_deg 81.49 |
+| `loop_int_cm` | 42 | unity_cmfb_running 4.38e+05, phase_cmfb_running -97.42, unity_trim_running 8428, phase_trim_running -91.26, unity_cmfb_reset 4.34e+05, phase_cmfb_reset -97.22, pm_deg 82.58 |
+| `sense_leaf` | 7 | gm0 1.18e-08, gmq0 1.18e-08, gmp 1.17e-08, gmn 1.17e-08, gmtp 1.18e-08, gmtn 1.18e-08, icm0 1.26e-08, i0 -1.39e-17, gm_dc_ns 11.85, gm_q_ns 11.85, lin_err_pct 0.3387, gm_ratio_edge 0.9898, gm_ratio_tone 0.9985, out_cm_na 12.57, idd_ua 6.828, a_sin 1.18e-13, a_cos -3.03e-16, gm_eff_ns 11.84 |
+| `range_leaf` | 16 | g0db 116.5, xpos 2.262, xneg -2.262, ipos 3.38e-06, ineg -3.38e-06, ipos_x 2.261, ineg_x -2.261, int_swing_v 2.261, loop_range_ua 3.38 |
+| `noise` | 23 | vn_nv 9.02 |
+| `spin` | 59 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 199.1, plate_current_max_ua 201.8, worst_tick 45, source_min_v 0.3494, plate_drift_uv 4.1 |
+| `ctrl_drive` | 36 | rise_max_ns 3.138, fall_max_ns 3.203, high_min_v 3, low_max_v 2.29e-12 (84 per-switch figures in build/crossings/results.json) |
 
 ### ff_hot_low
 
@@ -98,19 +79,19 @@ Fast and hot at low supply.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 1 | vcm_v 1.182, idd_vcm_ua 5.145, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 34 | bw_hz none, gain_db 52.47; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_amp` | 170 | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_hot_low/loop_amp/spec/loop_amp/ff_hot_low/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient, time step too small |
-| `loop_cm1` | 32 | failed: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_hot_low/loop_cm1/spec/loop_cm1/ff_hot_low/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_cm2` | 28 | failed: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_hot_low/loop_cm2/spec/loop_cm2/ff_hot_low/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_rrl` | 178 | failed: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 3 more; see build/crossings/ff_hot_low/loop_rrl/spec/loop_rrl/ff_hot_low/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient, time step too small |
-| `loop_int` | 10 | fu 4.81e+06, phu -97.48, t0 47.47, loop_dc_db 47.47, unity_hz 4.81e+06, pm_deg 82.52 |
-| `loop_int_cm` | 25 | unity_cmfb_running 1.08e+06, phase_cmfb_running -115.8, unity_trim_running 5805, phase_trim_running -91.1, unity_cmfb_reset 1.07e+06, phase_cmfb_reset -115.5, pm_deg 64.22 |
-| `sense_leaf` | 3 | gm0 6.98e-09, gmq0 6.98e-09, gmp 6.95e-09, gmn 6.95e-09, gmtp 6.98e-09, gmtn 6.98e-09, icm0 8.01e-09, i0 -1.39e-17, gm_dc_ns 6.983, gm_q_ns 6.983, lin_err_pct 0.1613, gm_ratio_edge 0.9951, gm_ratio_tone 0.9993, out_cm_na 8.01, idd_ua 6.656, a_sin 6.98e-14, a_cos -1.74e-16, gm_eff_ns 6.98 |
-| `range_leaf` | 9 | g0db 125, xpos 1.835, xneg -1.835, ipos 3.46e-06, ineg -3.46e-06, ipos_x 1.835, ineg_x -1.835, int_swing_v 1.835, loop_range_ua 3.458 |
-| `noise` | 34 | vn_nv 20.79; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `spin` | 23 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.7, plate_current_max_ua 203.5, worst_tick 45, source_min_v 0.3667, plate_drift_uv 11.3 |
-| `ctrl_drive` | 15 | rise_max_ns 1.772, fall_max_ns 1.844, high_min_v 3, low_max_v 4.6e-07 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.182, vcm_ratio 0.394, idd_vcm_ua 5.145, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 14 | gain_db 59.47, bw_hz 3.628e+04 |
+| `loop_amp` | 13 | f_unity 4.053e+04, phase_unity -90.84, phase_low -6.298, pm_deg 89.16, unity_hz 4.053e+04, t_20hz 46.97, t_1khz 32.01, t_1mhz -28.29 |
+| `loop_cm1` | 18 | pm_deg 59.73, unity_hz 2.84e+06, phase_low -0.0191, t_20hz 60.9, t_1khz 60.4, t_1mhz 9.812, unity_crossings 1 |
+| `loop_cm2` | 14 | f_unity 2.19e+06, phase_unity -95.05, phase_low -0.09204, pm_deg 84.95, unity_hz 2.19e+06, t_20hz 46.31, t_1khz 46.28, t_1mhz 7.694 |
+| `loop_rrl` | 26 | op_vcm_v 1.182, op_out_cm_v 1.129, op_sense_i_lo_v 1.152, op_sense_i_hi_v 1.152, op_sense_q_lo_v 1.146, op_sense_q_hi_v 1.146, op_int_i_lo_v 1.14, op_int_i_hi_v 1.14, op_int_q_lo_v 1.145, op_int_q_hi_v 1.145, unity_i_hz 886.8, phase_i -91.65, low_i -90.07, dc_i_db 112.4, unity_q_hz 886.8, phase_q -91.65, low_q -90.07, dc_q_db 112.4, pm_in_phase_deg 88.35, pm_quadrature_deg 88.35, unity_in_phase_hz 886.8, unity_quadrature_hz 886.8, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.35 |
+| `loop_int` | 11 | fu 4.81e+06, phu -97.46, t0 47.51, loop_dc_db 47.51, unity_hz 4.81e+06, pm_deg 82.54 |
+| `loop_int_cm` | 30 | unity_cmfb_running 1.08e+06, phase_cmfb_running -115.8, unity_trim_running 5805, phase_trim_running -91.1, unity_cmfb_reset 1.07e+06, phase_cmfb_reset -115.5, pm_deg 64.22 |
+| `sense_leaf` | 6 | gm0 6.98e-09, gmq0 6.98e-09, gmp 6.95e-09, gmn 6.95e-09, gmtp 6.98e-09, gmtn 6.98e-09, icm0 8.01e-09, i0 -9.91e-24, gm_dc_ns 6.983, gm_q_ns 6.983, lin_err_pct 0.1613, gm_ratio_edge 0.9951, gm_ratio_tone 0.9993, out_cm_na 8.01, idd_ua 6.656, a_sin 6.98e-14, a_cos -1.74e-16, gm_eff_ns 6.98 |
+| `range_leaf` | 14 | g0db 133.1, xpos 1.835, xneg -1.835, ipos 3.46e-06, ineg -3.46e-06, ipos_x 1.835, ineg_x -1.835, int_swing_v 1.835, loop_range_ua 3.458 |
+| `noise` | 27 | vn_nv 13.98 |
+| `spin` | 51 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.7, plate_current_max_ua 203.5, worst_tick 45, source_min_v 0.3667, plate_drift_uv 11.3 |
+| `ctrl_drive` | 32 | rise_max_ns 1.772, fall_max_ns 1.844, high_min_v 3, low_max_v 4.6e-07 (84 per-switch figures in build/crossings/results.json) |
 
 ### ss_bcs
 
@@ -118,19 +99,19 @@ Slow transistors, fast passives.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.301, idd_vcm_ua 5.146, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 11 | gain_db 59.49, bw_hz 4.431e+04 |
-| `loop_amp` | 12 | f_unity 4.94e+04, phase_unity -90.9, phase_low -10.83, pm_deg 89.1, unity_hz 4.94e+04, t_20hz 53.77, t_1khz 33.83, t_1mhz -26.42 |
-| `loop_cm1` | 10 | f_unity 4.37e+06, phase_unity -105.4, phase_low -0.6042, pm_deg 74.64, unity_hz 4.37e+06, t_20hz 65.89, t_1khz 64.83, t_1mhz 11.51 |
-| `loop_cm2` | 12 | f_unity 1.88e+06, phase_unity -103.5, phase_low -0.09454, pm_deg 76.49, unity_hz 1.88e+06, t_20hz 47.86, t_1khz 47.83, t_1mhz 8.378 |
-| `loop_rrl` | 36 | op_vcm_v 1.301, op_out_cm_v 1.26, op_sense_i_lo_v 1.272, op_sense_i_hi_v 1.272, op_sense_q_lo_v 1.269, op_sense_q_hi_v 1.269, op_int_i_lo_v 1.261, op_int_i_hi_v 1.261, op_int_q_lo_v 1.269, op_int_q_hi_v 1.269, unity_i_hz 1040, phase_i -91.58, low_i -90.84, dc_i_db 142.5, unity_q_hz 1040, phase_q -91.58, low_q -90.84, dc_q_db 142.5, pm_in_phase_deg 88.42, pm_quadrature_deg 88.42, unity_in_phase_hz 1040, unity_quadrature_hz 1040, feedback_sign_in_phase 0.9999, feedback_sign_quadrature 0.9999, pm_deg 88.42 |
-| `loop_int` | 14 | fu 6.28e+06, phu -98.33, t0 50.3, loop_dc_db 50.3, unity_hz 6.28e+06, pm_deg 81.67 |
-| `loop_int_cm` | 40 | unity_cmfb_running 9.14e+05, phase_cmfb_running -108.4, unity_trim_running 7955, phase_trim_running -91.24, unity_cmfb_reset 9.05e+05, phase_cmfb_reset -108.1, pm_deg 71.62 |
-| `sense_leaf` | 3 | gm0 9.4e-09, gmq0 9.4e-09, gmp 9.33e-09, gmn 9.33e-09, gmtp 9.39e-09, gmtn 9.39e-09, icm0 1.02e-08, i0 -1.39e-17, gm_dc_ns 9.399, gm_q_ns 9.399, lin_err_pct 0.2465, gm_ratio_edge 0.9926, gm_ratio_tone 0.9989, out_cm_na 10.22, idd_ua 6.747, a_sin 9.39e-14, a_cos -2.18e-16, gm_eff_ns 9.394 |
-| `range_leaf` | 10 | g0db 110.8, xpos 1.889, xneg -1.889, ipos 3.48e-06, ineg -3.48e-06, ipos_x 1.888, ineg_x -1.888, int_swing_v 1.888, loop_range_ua 3.482 |
-| `noise` | 16 | vn_nv 11.04 |
-| `spin` | 28 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.5, plate_current_max_ua 203.2, worst_tick 45, source_min_v 0.3557, plate_drift_uv 5 |
-| `ctrl_drive` | 15 | rise_max_ns 1.933, fall_max_ns 2.002, high_min_v 3.3, low_max_v 5.01e-11 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.301, vcm_ratio 0.3941, idd_vcm_ua 5.146, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 14 | gain_db 59.49, bw_hz 4.431e+04 |
+| `loop_amp` | 14 | f_unity 4.939e+04, phase_unity -90.91, phase_low -11.46, pm_deg 89.09, unity_hz 4.939e+04, t_20hz 53.67, t_1khz 33.82, t_1mhz -26.44 |
+| `loop_cm1` | 23 | pm_deg 61.86, unity_hz 3.39e+06, phase_low -0.0297, t_20hz 65.68, t_1khz 64.64, t_1mhz 11.2, unity_crossings 1 |
+| `loop_cm2` | 13 | f_unity 2.59e+06, phase_unity -93.73, phase_low -0.09698, pm_deg 86.27, unity_hz 2.59e+06, t_20hz 48.02, t_1khz 47.99, t_1mhz 9.068 |
+| `loop_rrl` | 34 | op_vcm_v 1.301, op_out_cm_v 1.263, op_sense_i_lo_v 1.272, op_sense_i_hi_v 1.272, op_sense_q_lo_v 1.269, op_sense_q_hi_v 1.269, op_int_i_lo_v 1.261, op_int_i_hi_v 1.261, op_int_q_lo_v 1.269, op_int_q_hi_v 1.269, unity_i_hz 1040, phase_i -91.56, low_i -89.76, dc_i_db 113.1, unity_q_hz 1040, phase_q -91.56, low_q -89.76, dc_q_db 113.1, pm_in_phase_deg 88.44, pm_quadrature_deg 88.44, unity_in_phase_hz 1040, unity_quadrature_hz 1040, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.44 |
+| `loop_int` | 18 | fu 6.28e+06, phu -98.33, t0 50.34, loop_dc_db 50.34, unity_hz 6.28e+06, pm_deg 81.67 |
+| `loop_int_cm` | 35 | unity_cmfb_running 9.14e+05, phase_cmfb_running -108.4, unity_trim_running 7955, phase_trim_running -91.24, unity_cmfb_reset 9.05e+05, phase_cmfb_reset -108.1, pm_deg 71.62 |
+| `sense_leaf` | 8 | gm0 9.4e-09, gmq0 9.4e-09, gmp 9.33e-09, gmn 9.33e-09, gmtp 9.39e-09, gmtn 9.39e-09, icm0 1.02e-08, i0 -1.33e-23, gm_dc_ns 9.399, gm_q_ns 9.399, lin_err_pct 0.2464, gm_ratio_edge 0.9926, gm_ratio_tone 0.9989, out_cm_na 10.22, idd_ua 6.747, a_sin 9.39e-14, a_cos -2.18e-16, gm_eff_ns 9.394 |
+| `range_leaf` | 13 | g0db 109.2, xpos 1.889, xneg -1.889, ipos 3.48e-06, ineg -3.48e-06, ipos_x 1.888, ineg_x -1.888, int_swing_v 1.888, loop_range_ua 3.482 |
+| `noise` | 19 | vn_nv 11.15 |
+| `spin` | 58 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.5, plate_current_max_ua 203.2, worst_tick 45, source_min_v 0.3557, plate_drift_uv 5 |
+| `ctrl_drive` | 41 | rise_max_ns 1.933, fall_max_ns 2.002, high_min_v 3.3, low_max_v 5.01e-11 (84 per-switch figures in build/crossings/results.json) |
 
 ### ss_bcs_cold
 
@@ -138,19 +119,19 @@ Slow transistors, fast passives.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.301, idd_vcm_ua 5.168, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 15 | gain_db 59.49, bw_hz 5.197e+04 |
-| `loop_amp` | 18 | f_unity 5.798e+04, phase_unity -90.89, phase_low -14.65, pm_deg 89.11, unity_hz 5.798e+04, t_20hz 57.57, t_1khz 35.23, t_1mhz -24.95 |
-| `loop_cm1` | 14 | f_unity 5.28e+06, phase_unity -105, phase_low -0.8254, pm_deg 75.05, unity_hz 5.28e+06, t_20hz 69.85, t_1khz 68.04, t_1mhz 12.76 |
-| `loop_cm2` | 13 | f_unity 2.16e+06, phase_unity -102.4, phase_low -0.09071, pm_deg 77.6, unity_hz 2.16e+06, t_20hz 48.53, t_1khz 48.51, t_1mhz 9.629 |
-| `loop_rrl` | 37 | op_vcm_v 1.301, op_out_cm_v 1.275, op_sense_i_lo_v 1.266, op_sense_i_hi_v 1.266, op_sense_q_lo_v 1.268, op_sense_q_hi_v 1.268, op_int_i_lo_v 1.256, op_int_i_hi_v 1.256, op_int_q_lo_v 1.268, op_int_q_hi_v 1.268, unity_i_hz 1180, phase_i -91.52, low_i -90.91, dc_i_db 140.5, unity_q_hz 1180, phase_q -91.52, low_q -90.91, dc_q_db 140.5, pm_in_phase_deg 88.48, pm_quadrature_deg 88.48, unity_in_phase_hz 1180, unity_quadrature_hz 1180, feedback_sign_in_phase 0.9999, feedback_sign_quadrature 0.9999, pm_deg 88.48 |
-| `loop_int` | 18 | fu 7.63e+06, phu -99.09, t0 50.2, loop_dc_db 50.2, unity_hz 7.63e+06, pm_deg 80.91 |
-| `loop_int_cm` | 37 | unity_cmfb_running 8.14e+05, phase_cmfb_running -104.4, unity_trim_running 1.033e+04, phase_trim_running -91.46, unity_cmfb_reset 8.06e+05, phase_cmfb_reset -104.2, pm_deg 75.58 |
-| `sense_leaf` | 3 | gm0 1.2e-08, gmq0 1.2e-08, gmp 1.19e-08, gmn 1.19e-08, gmtp 1.2e-08, gmtn 1.2e-08, icm0 1.26e-08, i0 -5.55e-17, gm_dc_ns 12.03, gm_q_ns 12.03, lin_err_pct 0.3486, gm_ratio_edge 0.9895, gm_ratio_tone 0.9984, out_cm_na 12.63, idd_ua 6.829, a_sin 1.2e-13, a_cos -2.74e-16, gm_eff_ns 12.02 |
-| `range_leaf` | 10 | g0db 125.5, xpos 1.958, xneg -1.958, ipos 3.5e-06, ineg -3.5e-06, ipos_x 1.958, ineg_x -1.958, int_swing_v 1.958, loop_range_ua 3.504 |
-| `noise` | 16 | vn_nv 9.06 |
-| `spin` | 28 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.5, plate_current_max_ua 203.2, worst_tick 45, source_min_v 0.3483, plate_drift_uv 3.5 |
-| `ctrl_drive` | 18 | rise_max_ns 1.962, fall_max_ns 2.024, high_min_v 3.3, low_max_v 2.59e-12 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.301, vcm_ratio 0.3942, idd_vcm_ua 5.168, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 16 | gain_db 59.49, bw_hz 5.199e+04 |
+| `loop_amp` | 18 | f_unity 5.796e+04, phase_unity -90.92, phase_low -15.04, pm_deg 89.08, unity_hz 5.796e+04, t_20hz 57.41, t_1khz 35.23, t_1mhz -24.99 |
+| `loop_cm1` | 23 | pm_deg 63.36, unity_hz 3.91e+06, phase_low -0.0404, t_20hz 69.39, t_1khz 67.62, t_1mhz 12.29, unity_crossings 1 |
+| `loop_cm2` | 18 | f_unity 2.94e+06, phase_unity -93.28, phase_low -0.09462, pm_deg 86.72, unity_hz 2.94e+06, t_20hz 48.77, t_1khz 48.74, t_1mhz 10.05 |
+| `loop_rrl` | 35 | op_vcm_v 1.301, op_out_cm_v 1.279, op_sense_i_lo_v 1.266, op_sense_i_hi_v 1.266, op_sense_q_lo_v 1.268, op_sense_q_hi_v 1.268, op_int_i_lo_v 1.256, op_int_i_hi_v 1.256, op_int_q_lo_v 1.268, op_int_q_hi_v 1.268, unity_i_hz 1180, phase_i -91.51, low_i -89.83, dc_i_db 110.8, unity_q_hz 1180, phase_q -91.5, low_q -89.83, dc_q_db 110.8, pm_in_phase_deg 88.49, pm_quadrature_deg 88.5, unity_in_phase_hz 1180, unity_quadrature_hz 1180, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.49 |
+| `loop_int` | 16 | fu 7.63e+06, phu -99.08, t0 50.23, loop_dc_db 50.23, unity_hz 7.63e+06, pm_deg 80.92 |
+| `loop_int_cm` | 38 | unity_cmfb_running 8.14e+05, phase_cmfb_running -104.4, unity_trim_running 1.033e+04, phase_trim_running -91.46, unity_cmfb_reset 8.06e+05, phase_cmfb_reset -104.2, pm_deg 75.59 |
+| `sense_leaf` | 7 | gm0 1.2e-08, gmq0 1.2e-08, gmp 1.19e-08, gmn 1.19e-08, gmtp 1.2e-08, gmtn 1.2e-08, icm0 1.26e-08, i0 -4.16e-17, gm_dc_ns 12.03, gm_q_ns 12.03, lin_err_pct 0.3486, gm_ratio_edge 0.9895, gm_ratio_tone 0.9984, out_cm_na 12.63, idd_ua 6.829, a_sin 1.2e-13, a_cos -2.74e-16, gm_eff_ns 12.02 |
+| `range_leaf` | 12 | g0db 116.1, xpos 1.958, xneg -1.958, ipos 3.5e-06, ineg -3.5e-06, ipos_x 1.958, ineg_x -1.958, int_swing_v 1.958, loop_range_ua 3.504 |
+| `noise` | 19 | vn_nv 9.16 |
+| `spin` | 55 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.5, plate_current_max_ua 203.2, worst_tick 45, source_min_v 0.3483, plate_drift_uv 3.5 |
+| `ctrl_drive` | 43 | rise_max_ns 1.962, fall_max_ns 2.024, high_min_v 3.3, low_max_v 2.59e-12 (84 per-switch figures in build/crossings/results.json) |
 
 ### ss_bcs_hot
 
@@ -158,19 +139,19 @@ Slow transistors, fast passives.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 1 | vcm_v 1.3, idd_vcm_ua 5.185, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 11 | gain_db 59.47, bw_hz 3.568e+04 |
-| `loop_amp` | 11 | f_unity 3.974e+04, phase_unity -90.93, phase_low -6.522, pm_deg 89.07, unity_hz 3.974e+04, t_20hz 48.47, t_1khz 31.89, t_1mhz -28.52 |
-| `loop_cm1` | 11 | f_unity 3.49e+06, phase_unity -106.8, phase_low -0.5168, pm_deg 73.19, unity_hz 3.49e+06, t_20hz 62.86, t_1khz 62.05, t_1mhz 9.852 |
-| `loop_cm2` | 10 | f_unity 1.55e+06, phase_unity -104.9, phase_low -0.1008, pm_deg 75.07, unity_hz 1.55e+06, t_20hz 46.84, t_1khz 46.8, t_1mhz 6.3 |
-| `loop_rrl` | 22 | op_vcm_v 1.3, op_out_cm_v 1.243, op_sense_i_lo_v 1.282, op_sense_i_hi_v 1.282, op_sense_q_lo_v 1.276, op_sense_q_hi_v 1.276, op_int_i_lo_v 1.27, op_int_i_hi_v 1.27, op_int_q_lo_v 1.276, op_int_q_hi_v 1.276, unity_i_hz 879.9, phase_i -91.71, low_i -91.56, dc_i_db 149.8, unity_q_hz 879.8, phase_q -91.7, low_q -91.56, dc_q_db 149.8, pm_in_phase_deg 88.29, pm_quadrature_deg 88.3, unity_in_phase_hz 879.9, unity_quadrature_hz 879.8, feedback_sign_in_phase 0.9996, feedback_sign_quadrature 0.9996, pm_deg 88.29 |
-| `loop_int` | 11 | fu 4.78e+06, phu -97.49, t0 48.9, loop_dc_db 48.9, unity_hz 4.78e+06, pm_deg 82.51 |
-| `loop_int_cm` | 28 | unity_cmfb_running 1.07e+06, phase_cmfb_running -115.8, unity_trim_running 5692, phase_trim_running -91.06, unity_cmfb_reset 1.06e+06, phase_cmfb_reset -115.5, pm_deg 64.17 |
-| `sense_leaf` | 3 | gm0 6.81e-09, gmq0 6.81e-09, gmp 6.78e-09, gmn 6.78e-09, gmtp 6.8e-09, gmtn 6.8e-09, icm0 7.63e-09, i0 -9.67e-24, gm_dc_ns 6.808, gm_q_ns 6.808, lin_err_pct 0.1515, gm_ratio_edge 0.9954, gm_ratio_tone 0.9993, out_cm_na 7.633, idd_ua 6.66, a_sin 6.81e-14, a_cos -1.68e-16, gm_eff_ns 6.806 |
-| `range_leaf` | 10 | g0db 102.4, xpos 1.81, xneg -1.81, ipos 3.46e-06, ineg -3.46e-06, ipos_x 1.809, ineg_x -1.809, int_swing_v 1.809, loop_range_ua 3.456 |
-| `noise` | 14 | vn_nv 14.13 |
-| `spin` | 24 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.4, worst_tick 45, source_min_v 0.3697, plate_drift_uv 16.1 |
-| `ctrl_drive` | 16 | rise_max_ns 1.955, fall_max_ns 2.04, high_min_v 3.3, low_max_v 7.99e-08 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.3, vcm_ratio 0.394, idd_vcm_ua 5.185, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 14 | gain_db 59.47, bw_hz 3.548e+04 |
+| `loop_amp` | 14 | f_unity 3.953e+04, phase_unity -90.94, phase_low -7.696, pm_deg 89.06, unity_hz 3.953e+04, t_20hz 48.48, t_1khz 31.84, t_1mhz -28.58 |
+| `loop_cm1` | 17 | pm_deg 60.05, unity_hz 2.81e+06, phase_low -0.0242, t_20hz 62.69, t_1khz 61.92, t_1mhz 9.634, unity_crossings 1 |
+| `loop_cm2` | 14 | f_unity 2.14e+06, phase_unity -94.5, phase_low -0.1023, pm_deg 85.5, unity_hz 2.14e+06, t_20hz 46.97, t_1khz 46.93, t_1mhz 7.428 |
+| `loop_rrl` | 29 | op_vcm_v 1.3, op_out_cm_v 1.246, op_sense_i_lo_v 1.282, op_sense_i_hi_v 1.282, op_sense_q_lo_v 1.276, op_sense_q_hi_v 1.276, op_int_i_lo_v 1.27, op_int_i_hi_v 1.27, op_int_q_lo_v 1.276, op_int_q_hi_v 1.276, unity_i_hz 885.4, phase_i -91.69, low_i -90.07, dc_i_db 119, unity_q_hz 885.4, phase_q -91.69, low_q -90.07, dc_q_db 119, pm_in_phase_deg 88.31, pm_quadrature_deg 88.31, unity_in_phase_hz 885.4, unity_quadrature_hz 885.4, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.31 |
+| `loop_int` | 11 | fu 4.78e+06, phu -97.48, t0 48.94, loop_dc_db 48.94, unity_hz 4.78e+06, pm_deg 82.52 |
+| `loop_int_cm` | 26 | unity_cmfb_running 1.07e+06, phase_cmfb_running -115.8, unity_trim_running 5692, phase_trim_running -91.06, unity_cmfb_reset 1.06e+06, phase_cmfb_reset -115.5, pm_deg 64.18 |
+| `sense_leaf` | 6 | gm0 6.81e-09, gmq0 6.81e-09, gmp 6.78e-09, gmn 6.78e-09, gmtp 6.8e-09, gmtn 6.8e-09, icm0 7.63e-09, i0 1.39e-17, gm_dc_ns 6.808, gm_q_ns 6.808, lin_err_pct 0.1514, gm_ratio_edge 0.9954, gm_ratio_tone 0.9993, out_cm_na 7.633, idd_ua 6.66, a_sin 6.81e-14, a_cos -1.68e-16, gm_eff_ns 6.806 |
+| `range_leaf` | 11 | g0db 112, xpos 1.81, xneg -1.81, ipos 3.46e-06, ineg -3.46e-06, ipos_x 1.81, ineg_x -1.809, int_swing_v 1.809, loop_range_ua 3.456 |
+| `noise` | 20 | vn_nv 14.36 |
+| `spin` | 50 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.4, worst_tick 45, source_min_v 0.3697, plate_drift_uv 16.1 |
+| `ctrl_drive` | 29 | rise_max_ns 1.955, fall_max_ns 2.04, high_min_v 3.3, low_max_v 7.99e-08 (84 per-switch figures in build/crossings/results.json) |
 
 ### ff_wcs
 
@@ -178,19 +159,19 @@ Fast transistors, slow passives.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 1 | vcm_v 1.3, idd_vcm_ua 5.039, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 12 | gain_db 59.58, bw_hz 3.889e+04 |
-| `loop_amp` | 13 | f_unity 4.274e+04, phase_unity -90.4, phase_low -16.68, pm_deg 89.6, unity_hz 4.274e+04, t_20hz 56.08, t_1khz 32.59, t_1mhz -27.46 |
-| `loop_cm1` | 11 | f_unity 4.1e+06, phase_unity -95.49, phase_low -0.6371, pm_deg 84.51, unity_hz 4.1e+06, t_20hz 65.11, t_1khz 63.94, t_1mhz 10.34 |
-| `loop_cm2` | 14 | f_unity 1.84e+06, phase_unity -96.14, phase_low -0.09843, pm_deg 83.86, unity_hz 1.84e+06, t_20hz 47.9, t_1khz 47.87, t_1mhz 7.919 |
-| `loop_rrl` | 26 | op_vcm_v 1.3, op_out_cm_v 1.26, op_sense_i_lo_v 1.216, op_sense_i_hi_v 1.216, op_sense_q_lo_v 1.219, op_sense_q_hi_v 1.219, op_int_i_lo_v 1.204, op_int_i_hi_v 1.204, op_int_q_lo_v 1.219, op_int_q_hi_v 1.219, unity_i_hz 688, phase_i -91.21, low_i -90.82, dc_i_db 135.3, unity_q_hz 688, phase_q -91.21, low_q -90.82, dc_q_db 135.3, pm_in_phase_deg 88.79, pm_quadrature_deg 88.79, unity_in_phase_hz 688, unity_quadrature_hz 688, feedback_sign_in_phase 0.9999, feedback_sign_quadrature 0.9999, pm_deg 88.79 |
-| `loop_int` | 11 | fu 5.99e+06, phu -97.88, t0 51.09, loop_dc_db 51.09, unity_hz 5.99e+06, pm_deg 82.12 |
-| `loop_int_cm` | 28 | unity_cmfb_running 5.04e+05, phase_cmfb_running -99.89, unity_trim_running 6679, phase_trim_running -91.09, unity_cmfb_reset 4.99e+05, phase_cmfb_reset -99.71, pm_deg 80.11 |
-| `sense_leaf` | 3 | gm0 9.54e-09, gmq0 9.54e-09, gmp 9.46e-09, gmn 9.46e-09, gmtp 9.52e-09, gmtn 9.52e-09, icm0 1.08e-08, i0 1.39e-17, gm_dc_ns 9.536, gm_q_ns 9.536, lin_err_pct 0.2562, gm_ratio_edge 0.9923, gm_ratio_tone 0.9988, out_cm_na 10.8, idd_ua 6.745, a_sin 9.53e-14, a_cos -2.47e-16, gm_eff_ns 9.53 |
-| `range_leaf` | 9 | g0db 105, xpos 1.778, xneg -1.777, ipos 3.35e-06, ineg -3.34e-06, ipos_x 1.777, ineg_x -1.777, int_swing_v 1.777, loop_range_ua 3.345 |
-| `noise` | 12 | vn_nv 10.38 |
-| `spin` | 23 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.7, plate_current_max_ua 203.4, worst_tick 45, source_min_v 0.3488, plate_drift_uv 5.5 |
-| `ctrl_drive` | 14 | rise_max_ns 1.277, fall_max_ns 1.33, high_min_v 3.3, low_max_v 8.03e-09 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.3, vcm_ratio 0.394, idd_vcm_ua 5.039, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 12 | gain_db 59.58, bw_hz 3.891e+04 |
+| `loop_amp` | 12 | f_unity 4.275e+04, phase_unity -90.42, phase_low -17.2, pm_deg 89.58, unity_hz 4.275e+04, t_20hz 55.99, t_1khz 32.59, t_1mhz -27.47 |
+| `loop_cm1` | 16 | pm_deg 70.65, unity_hz 3.13e+06, phase_low -0.0307, t_20hz 64.82, t_1khz 63.68, t_1mhz 9.974, unity_crossings 1 |
+| `loop_cm2` | 12 | f_unity 2.66e+06, phase_unity -88.17, phase_low -0.1013, pm_deg 91.83, unity_hz 2.66e+06, t_20hz 48.08, t_1khz 48.05, t_1mhz 8.817 |
+| `loop_rrl` | 29 | op_vcm_v 1.3, op_out_cm_v 1.264, op_sense_i_lo_v 1.216, op_sense_i_hi_v 1.216, op_sense_q_lo_v 1.219, op_sense_q_hi_v 1.219, op_int_i_lo_v 1.204, op_int_i_hi_v 1.204, op_int_q_lo_v 1.219, op_int_q_hi_v 1.219, unity_i_hz 687.8, phase_i -91.18, low_i -89.86, dc_i_db 109.4, unity_q_hz 687.8, phase_q -91.18, low_q -89.86, dc_q_db 109.4, pm_in_phase_deg 88.82, pm_quadrature_deg 88.82, unity_in_phase_hz 687.8, unity_quadrature_hz 687.8, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.82 |
+| `loop_int` | 14 | fu 5.99e+06, phu -97.87, t0 51.13, loop_dc_db 51.13, unity_hz 5.99e+06, pm_deg 82.13 |
+| `loop_int_cm` | 30 | unity_cmfb_running 5.04e+05, phase_cmfb_running -99.89, unity_trim_running 6679, phase_trim_running -91.09, unity_cmfb_reset 4.99e+05, phase_cmfb_reset -99.71, pm_deg 80.11 |
+| `sense_leaf` | 5 | gm0 9.54e-09, gmq0 9.54e-09, gmp 9.46e-09, gmn 9.46e-09, gmtp 9.52e-09, gmtn 9.52e-09, icm0 1.08e-08, i0 -1.35e-23, gm_dc_ns 9.536, gm_q_ns 9.536, lin_err_pct 0.2562, gm_ratio_edge 0.9923, gm_ratio_tone 0.9988, out_cm_na 10.8, idd_ua 6.745, a_sin 9.53e-14, a_cos -2.47e-16, gm_eff_ns 9.53 |
+| `range_leaf` | 12 | g0db 103.8, xpos 1.778, xneg -1.778, ipos 3.35e-06, ineg -3.35e-06, ipos_x 1.777, ineg_x -1.777, int_swing_v 1.777, loop_range_ua 3.345 |
+| `noise` | 19 | vn_nv 10.48 |
+| `spin` | 50 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.7, plate_current_max_ua 203.4, worst_tick 45, source_min_v 0.3488, plate_drift_uv 5.5 |
+| `ctrl_drive` | 28 | rise_max_ns 1.277, fall_max_ns 1.33, high_min_v 3.3, low_max_v 8.03e-09 (84 per-switch figures in build/crossings/results.json) |
 
 ### ff_wcs_cold
 
@@ -198,19 +179,19 @@ Fast transistors, slow passives.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.3, idd_vcm_ua 5.073, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 10 | gain_db 59.59, bw_hz 4.558e+04 |
-| `loop_amp` | 10 | f_unity 5.007e+04, phase_unity -90.33, phase_low -22.79, pm_deg 89.67, unity_hz 5.007e+04, t_20hz 59.94, t_1khz 33.98, t_1mhz -25.97 |
-| `loop_cm1` | 10 | f_unity 5.09e+06, phase_unity -94.88, phase_low -0.9229, pm_deg 85.12, unity_hz 5.09e+06, t_20hz 69.58, t_1khz 67.41, t_1mhz 11.59 |
-| `loop_cm2` | 11 | f_unity 2.14e+06, phase_unity -94.63, phase_low -0.09395, pm_deg 85.37, unity_hz 2.14e+06, t_20hz 48.55, t_1khz 48.52, t_1mhz 9.266 |
-| `loop_rrl` | 29 | op_vcm_v 1.3, op_out_cm_v 1.275, op_sense_i_lo_v 1.197, op_sense_i_hi_v 1.197, op_sense_q_lo_v 1.207, op_sense_q_hi_v 1.207, op_int_i_lo_v 1.186, op_int_i_hi_v 1.186, op_int_q_lo_v 1.207, op_int_q_hi_v 1.207, unity_i_hz 779.6, phase_i -91.16, low_i -90.72, dc_i_db 133.4, unity_q_hz 779.6, phase_q -91.16, low_q -90.72, dc_q_db 133.4, pm_in_phase_deg 88.84, pm_quadrature_deg 88.84, unity_in_phase_hz 779.6, unity_quadrature_hz 779.6, feedback_sign_in_phase 0.9999, feedback_sign_quadrature 0.9999, pm_deg 88.84 |
-| `loop_int` | 12 | fu 7.28e+06, phu -98.59, t0 50.96, loop_dc_db 50.96, unity_hz 7.28e+06, pm_deg 81.41 |
-| `loop_int_cm` | 39 | unity_cmfb_running 4.4e+05, phase_cmfb_running -97.44, unity_trim_running 8671, phase_trim_running -91.3, unity_cmfb_reset 4.37e+05, phase_cmfb_reset -97.23, pm_deg 82.56 |
-| `sense_leaf` | 3 | gm0 1.22e-08, gmq0 1.22e-08, gmp 1.21e-08, gmn 1.21e-08, gmtp 1.22e-08, gmtn 1.22e-08, icm0 1.33e-08, i0 -2.78e-17, gm_dc_ns 12.24, gm_q_ns 12.24, lin_err_pct 0.3641, gm_ratio_edge 0.989, gm_ratio_tone 0.9983, out_cm_na 13.35, idd_ua 6.828, a_sin 1.22e-13, a_cos -3.18e-16, gm_eff_ns 12.23 |
-| `range_leaf` | 10 | g0db 109.2, xpos 1.815, xneg -1.815, ipos 3.46e-06, ineg -3.46e-06, ipos_x 1.815, ineg_x -1.815, int_swing_v 1.815, loop_range_ua 3.461 |
-| `noise` | 16 | vn_nv 8.51 |
-| `spin` | 26 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.3, worst_tick 45, source_min_v 0.3422, plate_drift_uv 5.5 |
-| `ctrl_drive` | 16 | rise_max_ns 1.285, fall_max_ns 1.331, high_min_v 3.3, low_max_v 2.1e-09 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.3, vcm_ratio 0.3941, idd_vcm_ua 5.073, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 12 | gain_db 59.59, bw_hz 4.56e+04 |
+| `loop_amp` | 13 | f_unity 5.006e+04, phase_unity -90.37, phase_low -23, pm_deg 89.63, unity_hz 5.006e+04, t_20hz 59.8, t_1khz 33.98, t_1mhz -26 |
+| `loop_cm1` | 19 | pm_deg 72.43, unity_hz 3.65e+06, phase_low -0.0451, t_20hz 69.05, t_1khz 66.94, t_1mhz 11.07, unity_crossings 1 |
+| `loop_cm2` | 14 | f_unity 3.06e+06, phase_unity -87.92, phase_low -0.09837, pm_deg 92.08, unity_hz 3.06e+06, t_20hz 48.81, t_1khz 48.77, t_1mhz 9.836 |
+| `loop_rrl` | 25 | op_vcm_v 1.3, op_out_cm_v 1.279, op_sense_i_lo_v 1.197, op_sense_i_hi_v 1.197, op_sense_q_lo_v 1.207, op_sense_q_hi_v 1.207, op_int_i_lo_v 1.186, op_int_i_hi_v 1.186, op_int_q_lo_v 1.207, op_int_q_hi_v 1.207, unity_i_hz 779.6, phase_i -91.14, low_i -89.82, dc_i_db 104.8, unity_q_hz 779.6, phase_q -91.14, low_q -89.82, dc_q_db 104.8, pm_in_phase_deg 88.86, pm_quadrature_deg 88.86, unity_in_phase_hz 779.6, unity_quadrature_hz 779.6, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.86 |
+| `loop_int` | 13 | fu 7.28e+06, phu -98.58, t0 50.99, loop_dc_db 50.99, unity_hz 7.28e+06, pm_deg 81.42 |
+| `loop_int_cm` | 28 | unity_cmfb_running 4.4e+05, phase_cmfb_running -97.44, unity_trim_running 8671, phase_trim_running -91.3, unity_cmfb_reset 4.37e+05, phase_cmfb_reset -97.23, pm_deg 82.56 |
+| `sense_leaf` | 5 | gm0 1.22e-08, gmq0 1.22e-08, gmp 1.21e-08, gmn 1.21e-08, gmtp 1.22e-08, gmtn 1.22e-08, icm0 1.33e-08, i0 -2.78e-17, gm_dc_ns 12.24, gm_q_ns 12.24, lin_err_pct 0.3641, gm_ratio_edge 0.989, gm_ratio_tone 0.9983, out_cm_na 13.35, idd_ua 6.828, a_sin 1.22e-13, a_cos -3.18e-16, gm_eff_ns 12.23 |
+| `range_leaf` | 13 | g0db 114.2, xpos 1.815, xneg -1.815, ipos 3.46e-06, ineg -3.46e-06, ipos_x 1.815, ineg_x -1.815, int_swing_v 1.815, loop_range_ua 3.461 |
+| `noise` | 18 | vn_nv 8.6 |
+| `spin` | 47 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.3, worst_tick 45, source_min_v 0.3422, plate_drift_uv 5.5 |
+| `ctrl_drive` | 27 | rise_max_ns 1.285, fall_max_ns 1.331, high_min_v 3.3, low_max_v 2.1e-09 (84 per-switch figures in build/crossings/results.json) |
 
 ### ff_wcs_hot
 
@@ -218,19 +199,19 @@ Fast transistors, slow passives.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.3, idd_vcm_ua 5.051, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 32 | gain_db 57.64, bw_hz 8220; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_amp` | 40 | failed: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_wcs_hot/loop_amp/spec/loop_amp/ff_wcs_hot/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_cm1` | 34 | failed: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_wcs_hot/loop_cm1/spec/loop_cm1/ff_wcs_hot/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_cm2` | 31 | failed: the measure f_unity, phase_unity found nothing, and other figures rest on it; see build/crossings/ff_wcs_hot/loop_cm2/spec/loop_cm2/ff_wcs_hot/run.log; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_rrl` | 40 | op_vcm_v 1.3, op_out_cm_v 1.299, op_sense_i_lo_v 1.24, op_sense_i_hi_v 1.243, op_sense_q_lo_v 1.239, op_sense_q_hi_v 1.241, op_int_i_lo_v 1.233, op_int_i_hi_v 1.238, op_int_q_lo_v 1.239, op_int_q_hi_v 1.241, unity_i_hz 583.4, phase_i -91.37, low_i -92.49, dc_i_db 161.8, unity_q_hz 583.4, phase_q -91.37, low_q -92.49, dc_q_db 161.8, pm_in_phase_deg 88.63, pm_quadrature_deg 88.63, unity_in_phase_hz 583.4, unity_quadrature_hz 583.4, feedback_sign_in_phase 0.9991, feedback_sign_quadrature 0.9991, pm_deg 88.63; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `loop_int` | 9 | fu 4.55e+06, phu -97.07, t0 49.44, loop_dc_db 49.44, unity_hz 4.55e+06, pm_deg 82.93 |
-| `loop_int_cm` | 22 | unity_cmfb_running 6.12e+05, phase_cmfb_running -104.9, unity_trim_running 4767, phase_trim_running -90.92, unity_cmfb_reset 6.07e+05, phase_cmfb_reset -104.7, pm_deg 75.12 |
-| `sense_leaf` | 3 | gm0 6.89e-09, gmq0 6.89e-09, gmp 6.85e-09, gmn 6.85e-09, gmtp 6.88e-09, gmtn 6.88e-09, icm0 8.05e-09, i0 -9.77e-24, gm_dc_ns 6.885, gm_q_ns 6.885, lin_err_pct 0.1566, gm_ratio_edge 0.9953, gm_ratio_tone 0.9993, out_cm_na 8.045, idd_ua 6.657, a_sin 6.88e-14, a_cos -1.84e-16, gm_eff_ns 6.883 |
-| `range_leaf` | 9 | g0db 117.7, xpos 1.724, xneg -1.724, ipos 3.14e-06, ineg -3.14e-06, ipos_x 1.724, ineg_x -1.724, int_swing_v 1.724, loop_range_ua 3.141 |
-| `noise` | 35 | vn_nv 13.36; ngspice: gmin stepping failed, source stepping failed, operating point from a transient |
-| `spin` | 23 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.7, plate_current_max_ua 203.5, worst_tick 45, source_min_v 0.361, plate_drift_uv 13.6 |
-| `ctrl_drive` | 15 | rise_max_ns 1.404, fall_max_ns 1.471, high_min_v 3.3, low_max_v 4.65e-07 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.3, vcm_ratio 0.3939, idd_vcm_ua 5.051, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 11 | gain_db 59.57, bw_hz 3.123e+04 |
+| `loop_amp` | 11 | f_unity 3.426e+04, phase_unity -90.51, phase_low -11.38, pm_deg 89.49, unity_hz 3.426e+04, t_20hz 50.58, t_1khz 30.64, t_1mhz -29.63 |
+| `loop_cm1` | 13 | pm_deg 68.47, unity_hz 2.57e+06, phase_low -0.0237, t_20hz 61.1, t_1khz 60.38, t_1mhz 8.411, unity_crossings 1 |
+| `loop_cm2` | 11 | f_unity 2.16e+06, phase_unity -89.01, phase_low -0.108, pm_deg 90.99, unity_hz 2.16e+06, t_20hz 47.1, t_1khz 47.06, t_1mhz 7.146 |
+| `loop_rrl` | 20 | op_vcm_v 1.3, op_out_cm_v 1.247, op_sense_i_lo_v 1.243, op_sense_i_hi_v 1.243, op_sense_q_lo_v 1.24, op_sense_q_hi_v 1.24, op_int_i_lo_v 1.231, op_int_i_hi_v 1.231, op_int_q_lo_v 1.24, op_int_q_hi_v 1.24, unity_i_hz 586.7, phase_i -91.3, low_i -90.07, dc_i_db 126.4, unity_q_hz 586.7, phase_q -91.3, low_q -90.07, dc_q_db 126.4, pm_in_phase_deg 88.7, pm_quadrature_deg 88.7, unity_in_phase_hz 586.7, unity_quadrature_hz 586.7, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.7 |
+| `loop_int` | 10 | fu 4.55e+06, phu -97.06, t0 49.48, loop_dc_db 49.48, unity_hz 4.55e+06, pm_deg 82.94 |
+| `loop_int_cm` | 23 | unity_cmfb_running 6.12e+05, phase_cmfb_running -104.9, unity_trim_running 4767, phase_trim_running -90.92, unity_cmfb_reset 6.07e+05, phase_cmfb_reset -104.7, pm_deg 75.12 |
+| `sense_leaf` | 4 | gm0 6.89e-09, gmq0 6.89e-09, gmp 6.85e-09, gmn 6.85e-09, gmtp 6.88e-09, gmtn 6.88e-09, icm0 8.05e-09, i0 1.39e-17, gm_dc_ns 6.885, gm_q_ns 6.885, lin_err_pct 0.1566, gm_ratio_edge 0.9953, gm_ratio_tone 0.9993, out_cm_na 8.045, idd_ua 6.657, a_sin 6.88e-14, a_cos -1.84e-16, gm_eff_ns 6.883 |
+| `range_leaf` | 10 | g0db 109.7, xpos 1.724, xneg -1.724, ipos 3.14e-06, ineg -3.14e-06, ipos_x 1.724, ineg_x -1.724, int_swing_v 1.724, loop_range_ua 3.141 |
+| `noise` | 14 | vn_nv 13.5 |
+| `spin` | 41 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.7, plate_current_max_ua 203.5, worst_tick 45, source_min_v 0.361, plate_drift_uv 13.6 |
+| `ctrl_drive` | 27 | rise_max_ns 1.404, fall_max_ns 1.471, high_min_v 3.3, low_max_v 4.65e-07 (84 per-switch figures in build/crossings/results.json) |
 
 ### ss_shift_cold
 
@@ -238,19 +219,19 @@ Level shifters at ss, 1.08 v into 3.6 v.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.419, idd_vcm_ua 5.104, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 13 | gain_db 59.59, bw_hz 4.414e+04 |
-| `loop_amp` | 12 | f_unity 4.848e+04, phase_unity -90.41, phase_low -24.97, pm_deg 89.59, unity_hz 4.848e+04, t_20hz 60.36, t_1khz 33.69, t_1mhz -26.33 |
-| `loop_cm1` | 14 | f_unity 4.88e+06, phase_unity -94.59, phase_low -0.9978, pm_deg 85.41, unity_hz 4.88e+06, t_20hz 69.96, t_1khz 67.51, t_1mhz 11.3 |
-| `loop_cm2` | 15 | f_unity 2.1e+06, phase_unity -93.81, phase_low -0.1029, pm_deg 86.19, unity_hz 2.1e+06, t_20hz 49.03, t_1khz 48.99, t_1mhz 8.945 |
-| `loop_rrl` | 30 | op_vcm_v 1.419, op_out_cm_v 1.393, op_sense_i_lo_v 1.353, op_sense_i_hi_v 1.353, op_sense_q_lo_v 1.362, op_sense_q_hi_v 1.362, op_int_i_lo_v 1.343, op_int_i_hi_v 1.343, op_int_q_lo_v 1.362, op_int_q_hi_v 1.362, unity_i_hz 779.9, phase_i -91.21, low_i -90.72, dc_i_db 132.9, unity_q_hz 779.9, phase_q -91.21, low_q -90.72, dc_q_db 132.9, pm_in_phase_deg 88.79, pm_quadrature_deg 88.79, unity_in_phase_hz 779.9, unity_quadrature_hz 779.9, feedback_sign_in_phase 0.9999, feedback_sign_quadrature 0.9999, pm_deg 88.79 |
-| `loop_int` | 12 | fu 7.21e+06, phu -98.54, t0 51.91, loop_dc_db 51.91, unity_hz 7.21e+06, pm_deg 81.46 |
-| `loop_int_cm` | 35 | unity_cmfb_running 4.38e+05, phase_cmfb_running -97.57, unity_trim_running 8483, phase_trim_running -91.26, unity_cmfb_reset 4.35e+05, phase_cmfb_reset -97.36, pm_deg 82.43 |
-| `sense_leaf` | 4 | gm0 1.19e-08, gmq0 1.19e-08, gmp 1.17e-08, gmn 1.17e-08, gmtp 1.18e-08, gmtn 1.18e-08, icm0 1.27e-08, i0 -1.39e-17, gm_dc_ns 11.86, gm_q_ns 11.86, lin_err_pct 0.3384, gm_ratio_edge 0.9898, gm_ratio_tone 0.9985, out_cm_na 12.67, idd_ua 6.83, a_sin 1.18e-13, a_cos -3.03e-16, gm_eff_ns 11.85 |
-| `range_leaf` | 10 | g0db 114.5, xpos 1.877, xneg -1.877, ipos 3.5e-06, ineg -3.5e-06, ipos_x 1.876, ineg_x -1.876, int_swing_v 1.876, loop_range_ua 3.5 |
-| `noise` | 15 | vn_nv 8.84 |
-| `spin` | 26 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.3, worst_tick 45, source_min_v 0.3455, plate_drift_uv 7.6 |
-| `ctrl_drive` | 18 | rise_max_ns 3.365, fall_max_ns 3.417, high_min_v 3.6, low_max_v 3.32e-12 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.419, vcm_ratio 0.3941, idd_vcm_ua 5.104, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 14 | gain_db 59.59, bw_hz 4.415e+04 |
+| `loop_amp` | 14 | f_unity 4.847e+04, phase_unity -90.44, phase_low -25.21, pm_deg 89.56, unity_hz 4.847e+04, t_20hz 60.24, t_1khz 33.69, t_1mhz -26.36 |
+| `loop_cm1` | 21 | pm_deg 72.93, unity_hz 3.58e+06, phase_low -0.0489, t_20hz 69.49, t_1khz 67.1, t_1mhz 10.83, unity_crossings 1 |
+| `loop_cm2` | 13 | f_unity 2.97e+06, phase_unity -87.47, phase_low -0.1073, pm_deg 92.53, unity_hz 2.97e+06, t_20hz 49.26, t_1khz 49.23, t_1mhz 9.532 |
+| `loop_rrl` | 24 | op_vcm_v 1.419, op_out_cm_v 1.398, op_sense_i_lo_v 1.353, op_sense_i_hi_v 1.353, op_sense_q_lo_v 1.362, op_sense_q_hi_v 1.362, op_int_i_lo_v 1.343, op_int_i_hi_v 1.343, op_int_q_lo_v 1.362, op_int_q_hi_v 1.362, unity_i_hz 779.9, phase_i -91.19, low_i -89.81, dc_i_db 104.2, unity_q_hz 779.9, phase_q -91.19, low_q -89.81, dc_q_db 104.2, pm_in_phase_deg 88.81, pm_quadrature_deg 88.81, unity_in_phase_hz 779.9, unity_quadrature_hz 779.9, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.81 |
+| `loop_int` | 11 | fu 7.21e+06, phu -98.53, t0 51.94, loop_dc_db 51.94, unity_hz 7.21e+06, pm_deg 81.47 |
+| `loop_int_cm` | 24 | unity_cmfb_running 4.38e+05, phase_cmfb_running -97.57, unity_trim_running 8483, phase_trim_running -91.26, unity_cmfb_reset 4.35e+05, phase_cmfb_reset -97.36, pm_deg 82.43 |
+| `sense_leaf` | 4 | gm0 1.19e-08, gmq0 1.19e-08, gmp 1.17e-08, gmn 1.17e-08, gmtp 1.18e-08, gmtn 1.18e-08, icm0 1.27e-08, i0 -2.78e-17, gm_dc_ns 11.86, gm_q_ns 11.86, lin_err_pct 0.3384, gm_ratio_edge 0.9898, gm_ratio_tone 0.9985, out_cm_na 12.67, idd_ua 6.83, a_sin 1.18e-13, a_cos -3.03e-16, gm_eff_ns 11.85 |
+| `range_leaf` | 10 | g0db 114.7, xpos 1.877, xneg -1.877, ipos 3.5e-06, ineg -3.5e-06, ipos_x 1.876, ineg_x -1.876, int_swing_v 1.876, loop_range_ua 3.5 |
+| `noise` | 15 | vn_nv 8.94 |
+| `spin` | 47 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.3, worst_tick 45, source_min_v 0.3455, plate_drift_uv 7.6 |
+| `ctrl_drive` | 34 | rise_max_ns 3.365, fall_max_ns 3.417, high_min_v 3.6, low_max_v 3.32e-12 (84 per-switch figures in build/crossings/results.json) |
 
 ### ss_shift_hot
 
@@ -258,16 +239,16 @@ Level shifters at ss, 1.08 v into 3.6 v.
 
 | bench | CPU (s) | figures |
 |---|---|---|
-| `bias_leaf` | 2 | vcm_v 1.418, idd_vcm_ua 5.077, vcm_min_v 1.182, vcm_max_v 1.419 |
-| `gain` | 10 | gain_db 59.57, bw_hz 3.06e+04 |
-| `loop_amp` | 11 | f_unity 3.353e+04, phase_unity -90.59, phase_low -12.82, pm_deg 89.41, unity_hz 3.353e+04, t_20hz 52.03, t_1khz 30.46, t_1mhz -29.89 |
-| `loop_cm1` | 12 | f_unity 3.1e+06, phase_unity -97.23, phase_low -0.6271, pm_deg 82.77, unity_hz 3.1e+06, t_20hz 63.03, t_1khz 61.89, t_1mhz 8.449 |
-| `loop_cm2` | 10 | f_unity 1.48e+06, phase_unity -96.93, phase_low -0.1171, pm_deg 83.07, unity_hz 1.48e+06, t_20hz 47.52, t_1khz 47.48, t_1mhz 5.438 |
-| `loop_rrl` | 21 | op_vcm_v 1.418, op_out_cm_v 1.361, op_sense_i_lo_v 1.38, op_sense_i_hi_v 1.38, op_sense_q_lo_v 1.377, op_sense_q_hi_v 1.377, op_int_i_lo_v 1.369, op_int_i_hi_v 1.369, op_int_q_lo_v 1.377, op_int_q_hi_v 1.377, unity_i_hz 584.4, phase_i -91.37, low_i -91.32, dc_i_db 147.5, unity_q_hz 584.4, phase_q -91.37, low_q -91.32, dc_q_db 147.5, pm_in_phase_deg 88.63, pm_quadrature_deg 88.63, unity_in_phase_hz 584.4, unity_quadrature_hz 584.4, feedback_sign_in_phase 0.9997, feedback_sign_quadrature 0.9997, pm_deg 88.63 |
-| `loop_int` | 10 | fu 4.51e+06, phu -97.06, t0 50.76, loop_dc_db 50.76, unity_hz 4.51e+06, pm_deg 82.94 |
-| `loop_int_cm` | 28 | unity_cmfb_running 6.08e+05, phase_cmfb_running -105, unity_trim_running 4676, phase_trim_running -90.89, unity_cmfb_reset 6.03e+05, phase_cmfb_reset -104.8, pm_deg 74.98 |
-| `sense_leaf` | 4 | gm0 6.71e-09, gmq0 6.71e-09, gmp 6.68e-09, gmn 6.68e-09, gmtp 6.71e-09, gmtn 6.71e-09, icm0 7.66e-09, i0 1.39e-17, gm_dc_ns 6.713, gm_q_ns 6.713, lin_err_pct 0.1471, gm_ratio_edge 0.9956, gm_ratio_tone 0.9993, out_cm_na 7.66, idd_ua 6.661, a_sin 6.71e-14, a_cos -1.77e-16, gm_eff_ns 6.71 |
-| `range_leaf` | 9 | g0db 102.3, xpos 1.75, xneg -1.75, ipos 3.17e-06, ineg -3.17e-06, ipos_x 1.749, ineg_x -1.749, int_swing_v 1.749, loop_range_ua 3.169 |
-| `noise` | 14 | vn_nv 13.72 |
-| `spin` | 25 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.3, worst_tick 45, source_min_v 0.3648, plate_drift_uv 19.6 |
-| `ctrl_drive` | 18 | rise_max_ns 3.079, fall_max_ns 3.152, high_min_v 3.6, low_max_v 8.08e-08 (84 per-switch figures in build/crossings/results.json) |
+| `bias_leaf` | 2 | vcm_v 1.418, vcm_ratio 0.394, idd_vcm_ua 5.077, vcm_min_v 1.182, vcm_max_v 1.419 |
+| `gain` | 13 | gain_db 59.57, bw_hz 3.052e+04 |
+| `loop_amp` | 14 | f_unity 3.343e+04, phase_unity -90.6, phase_low -13.89, pm_deg 89.4, unity_hz 3.343e+04, t_20hz 52.07, t_1khz 30.44, t_1mhz -29.93 |
+| `loop_cm1` | 20 | pm_deg 68.86, unity_hz 2.53e+06, phase_low -0.0299, t_20hz 62.86, t_1khz 61.77, t_1mhz 8.223, unity_crossings 1 |
+| `loop_cm2` | 12 | f_unity 2.11e+06, phase_unity -88.56, phase_low -0.1186, pm_deg 91.44, unity_hz 2.11e+06, t_20hz 47.65, t_1khz 47.6, t_1mhz 6.881 |
+| `loop_rrl` | 22 | op_vcm_v 1.418, op_out_cm_v 1.365, op_sense_i_lo_v 1.38, op_sense_i_hi_v 1.38, op_sense_q_lo_v 1.377, op_sense_q_hi_v 1.377, op_int_i_lo_v 1.369, op_int_i_hi_v 1.369, op_int_q_lo_v 1.377, op_int_q_hi_v 1.377, unity_i_hz 586.7, phase_i -91.34, low_i -90.07, dc_i_db 116.8, unity_q_hz 586.7, phase_q -91.34, low_q -90.07, dc_q_db 116.8, pm_in_phase_deg 88.66, pm_quadrature_deg 88.66, unity_in_phase_hz 586.7, unity_quadrature_hz 586.7, feedback_sign_in_phase 1, feedback_sign_quadrature 1, pm_deg 88.66 |
+| `loop_int` | 10 | fu 4.51e+06, phu -97.06, t0 50.81, loop_dc_db 50.81, unity_hz 4.51e+06, pm_deg 82.94 |
+| `loop_int_cm` | 18 | unity_cmfb_running 6.08e+05, phase_cmfb_running -105, unity_trim_running 4676, phase_trim_running -90.89, unity_cmfb_reset 6.03e+05, phase_cmfb_reset -104.8, pm_deg 74.99 |
+| `sense_leaf` | 5 | gm0 6.71e-09, gmq0 6.71e-09, gmp 6.68e-09, gmn 6.68e-09, gmtp 6.71e-09, gmtn 6.71e-09, icm0 7.66e-09, i0 -9.53e-24, gm_dc_ns 6.713, gm_q_ns 6.713, lin_err_pct 0.1471, gm_ratio_edge 0.9956, gm_ratio_tone 0.9993, out_cm_na 7.66, idd_ua 6.661, a_sin 6.71e-14, a_cos -1.77e-16, gm_eff_ns 6.71 |
+| `range_leaf` | 11 | g0db 107.9, xpos 1.75, xneg -1.75, ipos 3.17e-06, ineg -3.17e-06, ipos_x 1.749, ineg_x -1.749, int_swing_v 1.749, loop_range_ua 3.169 |
+| `noise` | 15 | vn_nv 13.92 |
+| `spin` | 42 | ticks_judged 77, overlap_ticks 0, gap_ticks 0, plate_current_min_ua 200.6, plate_current_max_ua 203.3, worst_tick 45, source_min_v 0.3648, plate_drift_uv 19.6 |
+| `ctrl_drive` | 26 | rise_max_ns 3.079, fall_max_ns 3.152, high_min_v 3.6, low_max_v 8.08e-08 (84 per-switch figures in build/crossings/results.json) |
