@@ -6,7 +6,7 @@ fixed in the plan. A second reading of the plan raised three more cases (S1 to
 S3 below), the first whole-channel runs found two more (T1, T2), the review of
 the first landing found nine (F1 to F9), drawing and closing the corners
 found five (P1, X1, X2, C1, C2), and the sequencer's checks and the model found
-Q1, Q2 and M1 to M3, and the review of the second landing found G1 and G2. This table records each case, what was built for
+Q1, Q2 and M1 to M3, the review of the second landing found G1 and G2, and the review of the third found H1 and H2. This table records each case, what was built for
 it, and the run that covers it. Unless a row says otherwise, figures come from
 the sign-off run of the current design (``signoff run signoff/lacspin.toml`` through ``.ci/run`` in a clean clone),
 with ``stage1`` extracted from its layout and the other blocks schematics with
@@ -84,7 +84,7 @@ low is cosmetic or bench-only.
      - No row loads the in-phase path without mismatch.
      - medium
      - ``suppression_mismatch`` and ``settling_mismatch`` run the bench on three seeds.
-     - ``suppression_mismatch`` 41.1 to 67.9 dB, ``settling_mismatch`` 15.0 to 16.0 periods
+     - ``suppression_mismatch`` 36.7 to 46.0 dB, ``settling_mismatch`` 14.0 to 16.0 periods
    * - B4
      - Settle mode formed an unchecked loop.
      - high
@@ -154,7 +154,7 @@ low is cosmetic or bench-only.
      - DC current after the sense chopper (the integrator's input hold, 0.2 to 0.3 nA) set the loop's residual: 6 to 10.5 dB on the mismatch seeds.
      - high
      - The integrator's input hold is gone; each path's trim amplifier compares its integrator's input and output common mode through gates and trims the sense sinks ahead of the choppers; larger integrator pair and sinks.
-     - ``make sense-error`` (hand run, schematic): 2.9 and 3.4 pA DC, 5.2 and 6.0 pA with the choppers running, 3 sigma over 30 seeds at tt and ss_hot, against 17 pA; ``suppression_mismatch`` 41.1 to 67.9 dB
+     - ``make sense-error`` (hand run, schematic): 2.9 and 3.4 pA DC, 5.2 and 6.0 pA with the choppers running, 3 sigma over 30 seeds at tt and ss_hot, against 17 pA; ``suppression_mismatch`` 36.7 to 46.0 dB
    * - F3
      - The loop equation reads four times low, so a larger sense gm would overshoot the loop's band.
      - medium
@@ -208,7 +208,7 @@ low is cosmetic or bench-only.
    * - C1
      - At ff and 125 C the held amplifier has no operating point, because its input nodes rest on leakage; gain 52.5 and 57.6 dB at the two hot fast crossings.
      - high
-     - None yet (pending ``input_node_dc`` and ``corner_crossings``); one possible fix gives each pseudo-resistor device its own well tied to its source.
+     - None yet (pending ``input_node_dc``; on cf01e2c the crossings find an operating point on rshunt and meet their rows); one possible fix gives each pseudo-resistor device its own well tied to its source.
      - ``make crossings`` (``doc/crossings.md``), ``benches/preset/long_disabled.sp`` operating points
    * - C2
      - rshunt sets the held benches' input nodes near ground at the locked corners (0.4 mV at tt) instead of near vcm.
@@ -250,3 +250,13 @@ low is cosmetic or bench-only.
      - medium
      - None landed; Cfb is to be set from the extracted gain together with G1's path (5.0 um square gave 59.99 to 60.09 dB with the tried path).
      - ``gain`` at the four corners (pending ``gain_extracted_centre``)
+   * - H1
+     - First-stage CM loop at 41 to 50 deg; its deck's ideal drive hid MPD's pole.
+     - high
+     - Double-injection deck; MPD at the sources' W/L and current.
+     - ``loop_cm1``: 62.6 to 73.4 deg
+   * - H2
+     - At 125 C the input pair is off at the channel's own operating point.
+     - high
+     - None yet; datasheet and README say so (``input_node_dc``).
+     - ``gain`` at ss_hot (59.57 dB only with rshunt)

@@ -30,9 +30,8 @@ netlist extracted from that layout. The other blocks are schematics.
 ## Results
 
 The figures below come from one whole sign-off run,
-`signoff run signoff/lacspin.toml` on commit 342168f, at the four corners of
-the locked limits; `.ci/run` in a clean clone of 45864f4 with an empty HOME
-gave every figure the same and ended SIGNOFF PASS. Both ran with `stage1`
+`signoff run signoff/lacspin.toml` on commit cf01e2c, at the four corners of
+the locked limits, which ended SIGNOFF PASS. It ran with `stage1`
 extracted from its layout (capacitance only, parallel fingers merged by
 `layout/merge_fingers.py`) and every other block a schematic with junction
 areas and the kit's wire-load estimates (`cparasitic`). Every analog bench in the table holds `stage1`. The residual
@@ -40,25 +39,25 @@ ripple comes from the model, fed by block decks on transistors.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | bench |
 |---|---|---|---|---|---|---|
-| gain | 59 to 61 dB | 59.54 | 59.57 | 59.59 | 59.49 | `gain` (AC, P1 held) |
+| gain | 59 to 61 dB | 59.54 | fails: input pair off; 59.57 with rshunt | 59.59 | 59.49 | `gain` (AC, P1 held) |
 | function_tt, function | 59 to 61 dB | 59.70 | 59.74 | 59.72 | 59.64 | `channel`, loop on |
-| suppression | at least 30 dB | 47.37 | 50.72 | 51.36 | 45.13 | `channel`, loop off over loop on |
+| suppression | at least 30 dB | 47.41 | 50.73 | 51.38 | 45.16 | `channel`, loop off over loop on |
 | settling | at most 40 periods | 15.04 | 19.04 | 16.04 | 9.04 | `channel`, loop on |
-| model_agreement | at most 2 dB | 0.88 | 0.09 | 1.58 | 0.27 | `channel`, model against transistors |
-| power | at most 1.8 mW | 1.318 | | | | `channel`, plate current excluded |
+| model_agreement | at most 2 dB | 0.89 | 0.09 | 1.57 | 0.27 | `channel`, model against transistors |
+| power | at most 1.8 mW | 1.331 | | | | `channel`, plate current excluded |
 | noise (estimate) | at most 20 nV/rtHz | 10.8 | 14.3 | 9.0 | 8.8 | `noise` (.noise, P1 held, chopped estimate) |
-| pm_amp | at least 55 deg | 89.4 | 89.4 | 89.6 | 89.2 | `loop_amp` |
-| pm_cm1 | at least 55 deg | 79.9 | 83.7 | 85.8 | 74.5 | `loop_cm1` |
-| pm_cm2 | at least 55 deg | 80.2 | 83.2 | 85.9 | 76.4 | `loop_cm2` |
+| pm_amp | at least 55 deg | 89.3 | 89.4 | 89.5 | 89.2 | `loop_amp` |
+| pm_cm1 | at least 55 deg | 66.5 | 69.6 | 73.4 | 62.6 | `loop_cm1` (double injection) |
+| pm_cm2 | at least 55 deg | 89.1 | 91.5 | 92.4 | 86.2 | `loop_cm2` |
 | pm_int | at least 55 deg | 81.9 | 83.0 | 81.5 | 80.9 | `loop_int` |
 | pm_int_cm | at least 55 deg | 76.8 | 75.1 | 82.6 | 75.7 | `loop_int_cm` |
 | pm_rrl | at least 55 deg | 88.6 | 88.6 | 88.8 | 88.5 | `loop_rrl` |
 
-On the three tt mismatch seeds suppression reads 42.26, 46.96 and 36.27 dB
-and settling 15.04, 16.04 and 13.04 periods. The residual ripple over the 30
-tt seeds is 0.028 to 0.328 uV at the plate (mean 0.153 uV), against 40 uV
+On the three tt mismatch seeds suppression reads 43.79, 45.97 and 36.70 dB
+and settling 16.04, 16.04 and 14.04 periods. The residual ripple over the 30
+tt seeds is 0.029 to 0.328 uV at the plate (mean 0.153 uV), against 40 uV
 (`residual`, model), and 0.453 uV at worst over 100 seeds (`make
-residual-seeds`). The suppression stretch (40 dB) is met at every corner;
+residual-seeds`, an earlier design, `doc/model_records.md`). The suppression stretch (40 dB) is met at every corner;
 the noise stretch (12 nV/rtHz) is missed at ss_hot. The sequencer's rows are
 met: `seq_bench` 0 failures, `seq_reset` 0 unknown outputs, `seq_flow` no
 route violation and setup and hold slack of 467.89 and 0.294 ns at the slow
@@ -71,15 +70,15 @@ Two rows of the project's own guard the suppression's reference:
 `reference_drift` (every corner) and `reference_drift_mismatch` (the three
 tt seeds) hold the loop-off run's 10 kHz ripple in its first and last
 measured periods within 0.5 dB, printed by `channel` as
-`reference_drift_db`. In the sign-off run on b751cae (below) it reads 0.057,
-0.029, 0.049 and 0.056 dB at tt, ss_hot, ss_cold and ff_cold and 0.008,
-0.003 and 0.081 dB on the three seeds.
+`reference_drift_db`. In the sign-off run on cf01e2c it reads 0.057,
+0.028, 0.049 and 0.056 dB at tt, ss_hot, ss_cold and ff_cold and 0.007,
+0.004 and 0.004 dB on the three seeds.
 
 The model (`model/lacspin_model.sv`) takes every parameter from block decks
 that the `channel` and `residual` benches run at their own corner and sample
 (`scripts/model_params.py`). Its suppression agrees with the transistors'
-within 0.09 to 1.58 dB at the corners. On the mismatch seeds it reads 30.97,
-42.99 and 39.79 dB against 42.26, 46.96 and 36.27 dB, which the locked row does
+within 0.09 to 1.57 dB at the corners. On the mismatch seeds it reads 32.18,
+41.92 and 40.13 dB against 43.79, 45.97 and 36.70 dB, which the locked row does
 not judge; that gap and the seeds' nominal held decks are listed in
 `signoff/pending`. The blanking step and the clocked offset that the channel
 bench fits are explained in `doc/notes/model_blanking_step.rst`. The datasheet,
@@ -109,7 +108,7 @@ judged by `scripts/spin_check.py`, which also fails the run on a gap with no
 bias switch on or on a plate still moving at a read-close edge. The
 `sense_error` rows hold the mean and 3 sigma of ten fixed mismatch seeds at
 each corner within the 17 pA budget. The `bias_leaf` row holds VCM at 0.394
-of vdda within 2%. The figures come from the sign-off run on b751cae
+of vdda within 2%. The figures come from the sign-off run on cf01e2c
 (`signoff run signoff/lacspin.toml` in the working tree, schematic); the CPU
 figures come from earlier `signoff sim signoff/lacspin.toml BENCH --corner C`
 runs, user and system time of that whole command on a machine shared with
@@ -138,12 +137,12 @@ drains crossed) is caught by LVS. Its area is 0.446 mm2, most of it wiring
 channels (`signoff/pending`).
 
 Each block's shortest benches ran once outside CI at ten corner crossings
-(`make crossings`, `doc/crossings.md`, stage1 extracted). At fast transistors
-and 125 C the amplifier's held benches lose their operating point (gain 52.47
-and 57.64 dB), because stage1's input nodes rest on leakage in a held bench;
-every other crossing meets its rows, and the level shifters at ss, 1.08 V
-into 3.6 V switch within 3.42 ns. This is not mended yet and stands in
-`signoff/pending`. A current-limited DC path across Cfb was drawn and run,
+(`make crossings` on cf01e2c, `doc/crossings.md`, stage1 extracted). Every
+crossing meets its rows; pm_cm1 is lowest at ff, 3.0 V and 125 C (59.73 deg),
+and the level shifters at ss, 1.08 V into 3.6 V switch within 3.42 ns. At
+125 C the held benches' operating point rests on the simulator's rshunt,
+because stage1's input nodes rest on leakage, in the chip as in a held bench;
+this is not mended yet and stands in `signoff/pending`. A current-limited DC path across Cfb was drawn and run,
 but it rectified the chopped output into the input nodes and was not landed
 (`doc/notes/stage1_dc_path_attempt.rst`). With the loop enabled after a long time disabled, the
 ripple settles in 15.04 periods from a preset charge (`make preset-charge`)
@@ -171,6 +170,11 @@ In the sign-off run on b751cae (eight cores, nothing else simulating) the
 same runs took 838 and 217 s at tt, 816 and 205 at ss_hot, 866 and 215 at
 ss_cold, 896 and 244 at ff_cold and 862 to 869 and 221 to 230 on the seeds;
 that whole run took 172 CPU minutes and 28 minutes of wall time.
+The sign-off run on cf01e2c took 337 CPU minutes and 57 minutes of wall
+time, with `make crossings` running beside it on the same eight cores. Its
+tt loop-off deck, rerun side by side on cf01e2c's stage1 and on the one
+before it, took 343 s of CPU each and 23,207 and 23,246 time points, so the
+change of the CMFB diode left the bench's cost as it was.
 In the earlier clean-clone run on 3909cf8, with nothing else on the machine,
 the same runs took 863 and 207 s at tt, 0.53 of the first cut's 2027 s, not the
 third that was aimed at; the attempts and where the steps go are in
@@ -182,7 +186,7 @@ fault (60 runs of about 35 s) about 35; on a two-core machine that is some 100
 minutes, inside the 120 but not by much (`signoff/pending`, channel_cpu).
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
-RUN=folder`) from the tt channel run of the sign-off run above: `output.png`
+RUN=folder`) from the tt channel run of the sign-off run on cf01e2c: `output.png`
 (output with the loop on and off), `blanking.png` (one blanking interval) and
 `settle.png` (the three-tick settle release). `stage1_layout.png` comes from
 `make layout-png`.

@@ -45,6 +45,8 @@ ripple loop is held in reset. The ties then open on the read-open edge before
 a P1, the feedback chopper closes one tick later, and every chopper moves to P1
 on the next read-close edge. From there the output carries the Hall voltage times
 about 970 (59.70 dB at tt), and the ripple loop settles within the periods given below.
+At 125 C the input nodes are not held between settle sequences, so the
+channel loses its gain some time after the ties open.
 
 `rrl_en` low holds both integrators in reset and steers both feedback
 currents into a dump node, so the loop leaves the signal path untouched. The
@@ -65,7 +67,7 @@ corners and 1.32 V at ff_cold.
 ## Results
 
 Every figure below comes from `signoff run signoff/lacspin.toml` on commit
-342168f; `.ci/run` in a clean clone of 45864f4 gave the same figures. "Extracted" means the bench held `stage1` as extracted from its
+cf01e2c, which ended SIGNOFF PASS. "Extracted" means the bench held `stage1` as extracted from its
 layout (capacitance only) with every other block a schematic with junction
 areas and wire-load estimates; "model" means the real-number model with its
 parameters from block decks on transistors at the same corner or sample. The
@@ -73,25 +75,31 @@ margin is the worst corner's distance to the limit.
 
 | figure | limit | tt | ss_hot | ss_cold | ff_cold | margin | source |
 |---|---|---|---|---|---|---|---|
-| gain at 1 kHz, held (dB) | 59 to 61 | 59.54 | 59.57 | 59.59 | 59.49 | 0.49 | extracted |
+| gain at 1 kHz, held (dB) | 59 to 61 | 59.54 | fails: input pair off; 59.57 with rshunt | 59.59 | 59.49 | fails at ss_hot | extracted |
 | tone gain, running channel (dB) | 59 to 61 | 59.70 | 59.74 | 59.72 | 59.64 | 0.64 | extracted |
-| ripple suppression (dB) | at least 30 | 47.37 | 50.72 | 51.36 | 45.13 | 15.13 | extracted |
+| ripple suppression (dB) | at least 30 | 47.41 | 50.73 | 51.38 | 45.16 | 15.16 | extracted |
 | settling (spin periods) | at most 40 | 15.04 | 19.04 | 16.04 | 9.04 | 20.96 | extracted |
 | noise at 1 kHz, estimate (nV/rtHz) | at most 20 | 10.8 | 14.3 | 9.0 | 8.8 | 5.7 | extracted, estimate |
-| phase margin, amplifier (deg) | at least 55 | 89.4 | 89.4 | 89.6 | 89.2 | 34.2 | extracted |
-| phase margin, first-stage CMFB (deg) | at least 55 | 79.9 | 83.7 | 85.8 | 74.5 | 19.5 | extracted |
-| phase margin, output-stage CMFB (deg) | at least 55 | 80.2 | 83.2 | 85.9 | 76.4 | 21.4 | extracted |
+| phase margin, amplifier (deg) | at least 55 | 89.3 | 89.4 | 89.5 | 89.2 | 34.2 | extracted |
+| phase margin, first-stage CMFB, double injection (deg) | at least 55 | 66.5 | 69.6 | 73.4 | 62.6 | 7.6 | extracted |
+| phase margin, output-stage CMFB (deg) | at least 55 | 89.1 | 91.5 | 92.4 | 86.2 | 31.2 | extracted |
 | phase margin, integrator (deg) | at least 55 | 81.9 | 83.0 | 81.5 | 80.9 | 25.9 | extracted |
 | phase margin, integrator CMFB (deg) | at least 55 | 76.8 | 75.1 | 82.6 | 75.7 | 20.1 | extracted |
 | phase margin, ripple loop (deg) | at least 55 | 88.6 | 88.6 | 88.8 | 88.5 | 33.5 | extracted |
-| model against transistors, suppression (dB) | at most 2 | 0.88 | 0.09 | 1.58 | 0.27 | 0.42 | model and extracted |
-| power, plate current excluded (mW) | at most 1.8 | 1.318 | | | | 0.48 | extracted |
+| model against transistors, suppression (dB) | at most 2 | 0.89 | 0.09 | 1.57 | 0.27 | 0.43 | model and extracted |
+| power, plate current excluded (mW) | at most 1.8 | 1.331 | | | | 0.47 | extracted |
 
-On three fixed mismatch seeds at tt the suppression reads 42.26, 46.96 and
-36.27 dB (margin 6.27 dB) and settling 15.04, 16.04 and 13.04 periods
+The held figures are taken with the simulator's rshunt holding stage1's
+input nodes, which have no DC path of their own (`input_node_dc`). At 125 C
+the held gain fails at the channel's own operating point, and the running
+channel drifts there after each settle sequence, so its ss_hot figures hold
+only for the 5 ms after reset that the run covers.
+
+On three fixed mismatch seeds at tt the suppression reads 43.79, 45.97 and
+36.70 dB (margin 6.70 dB) and settling 16.04, 16.04 and 14.04 periods
 (extracted). The residual ripple at the plate over 30 fixed seeds at tt is
-0.028 to 0.328 uV, mean 0.153 uV, against at most 40 uV (model). Over 100
-seeds (`make residual-seeds`, `doc/model_records.md`) it reads 0.155 uV mean,
+0.029 to 0.328 uV, mean 0.153 uV, against at most 40 uV (model). Over 100
+seeds (`make residual-seeds`, `doc/model_records.md`, an earlier design) it reads 0.155 uV mean,
 0.090 uV sigma and 0.453 uV at worst (model). The stretch
 figures are 40 dB of suppression, met at every corner, and 12 nV/rtHz, missed
 at ss_hot.
@@ -117,9 +125,9 @@ The sequencer, from the same run:
 
 ## Power and area
 
-At tt the channel draws 601.2 uA from vdda and 0.012 uA from vddd, averaged
+At tt the channel draws 605.0 uA from vdda and 0.012 uA from vddd, averaged
 over the loop-on run's last ten spin periods, of which 201.8 uA is the plate's
-bias: 1.318 mW without the plate (`channel`, extracted). Only `stage1` is
+bias: 1.331 mW without the plate (`channel`, extracted). Only `stage1` is
 drawn. Its layout measures 0.446 mm2, most of it wiring channels
 (`signoff/pending`); the other blocks have no layout yet, and the plan's MIM
 budget for the whole channel (Cin 2 x 40 pF, C_int 4 x 20 pF, about 10 pF of
@@ -154,7 +162,7 @@ fixed seed.
 
 The model's parameters at tt, each from a block deck run through the corner's
 models and netlists (`scripts/model_params.py`, `channel` bench of the run on
-342168f):
+cf01e2c):
 
 | parameter | tt | from |
 |---|---|---|
@@ -166,7 +174,7 @@ models and netlists (`scripts/model_params.py`, `channel` bench of the run on
 | GM1_I, GM1_Q | 0.181 mS each | each path's unity gain in `loop_rrl` (836.6 Hz), fu = gm_s GAIN gm_fb / (2 pi gm1 C_int) |
 | A_INT_I, A_INT_Q | 110.3 dB each | `loop_rrl`, loop gain at 0.01 Hz |
 | I_ERR_I, I_ERR_Q | -0.14 and 0.46 fA | `sense_error`, the part the chopper does not flip |
-| I_OS1 | -4.02 nA (-22.2 uV at the input) | `stage1_offset` (DC) plus the fit to the loop-off run |
+| I_OS1 | -4.00 nA (-22.1 uV at the input) | `stage1_offset` (DC) plus the fit to the loop-off run |
 | V_BLANK_180, V_BLANK_90 | 2.29 and 1.91 uV | fit to the loop-off run |
 | OFFSET_P1 to P4, HALL_P1 to P4 | -2630, -2521, -2630, -2521 uV; +-703 uV | `plate` |
 
@@ -191,21 +199,20 @@ extracted). The closed-loop bandwidth is 46.5 kHz.
 ![gain against frequency](plots/gain.png)
 
 Output with the loop on and off over the measured periods, and one blanking
-interval (`scripts/plots.py`, `channel` at tt in the clean-clone run on
-3909cf8, extracted; the circuit has not changed since, only the sheets were
-redrawn).
+interval (`scripts/plots.py`, `channel` at tt in the sign-off run on cf01e2c,
+extracted).
 
 ![output, loop on and off](plots/output.png)
 
 ![one blanking interval](plots/blanking.png)
 
 Settling of the ripple loop, the 10 kHz component of each spin period after
-start-up (`channel` log at tt, run on 342168f, extracted).
+start-up (`channel` log at tt, run on cf01e2c, extracted).
 
 ![settling](plots/settling.png)
 
 Noise estimate by device group at tt (`noise` post-processing log, run on
-342168f, extracted; an estimate from one held .noise sweep).
+cf01e2c, extracted; an estimate from one held .noise sweep).
 
 ![noise by group](plots/noise_groups.png)
 
