@@ -157,33 +157,28 @@ At tt the tone gain (59.70 dB) and the held gain (59.54 dB) agree within
 The channel bench runs two ngspice processes one after the other, loop on
 (5.03 ms, ending ten periods after the latest settling it can judge) and loop
 off (1.3 ms), then the model's block decks and its two Icarus runs (about 35 s
-at tt). CPU seconds of each ngspice run in the sign-off run on 342168f, seven
-channel runs at once on eight cores while two other simulations shared the
-machine:
+at tt). CPU seconds of each ngspice run in `.ci/run` in a clean clone of
+472987b (the circuit of cf01e2c, stage1 extracted), seven channel runs at
+once on eight cores with nothing else simulating:
 
 | run | tt | ss_hot | ss_cold | ff_cold | tt seed 1 | tt seed 2 | tt seed 3 |
 |---|---|---|---|---|---|---|---|
-| loop on | 1010 | 952 | 1007 | 1013 | 988 | 999 | 1000 |
-| loop off | 267 | 256 | 273 | 291 | 273 | 281 | 273 |
+| loop on | 1800 | 1833 | 1824 | 1869 | 1799 | 1793 | 1761 |
+| loop off | 492 | 471 | 454 | 493 | 507 | 508 | 509 |
 
-In the sign-off run on b751cae (eight cores, nothing else simulating) the
-same runs took 838 and 217 s at tt, 816 and 205 at ss_hot, 866 and 215 at
-ss_cold, 896 and 244 at ff_cold and 862 to 869 and 221 to 230 on the seeds;
-that whole run took 172 CPU minutes and 28 minutes of wall time.
-The sign-off run on cf01e2c took 337 CPU minutes and 57 minutes of wall
-time, with `make crossings` running beside it on the same eight cores. Its
-tt loop-off deck, rerun side by side on cf01e2c's stage1 and on the one
-before it, took 343 s of CPU each and 23,207 and 23,246 time points, so the
-change of the CMFB diode left the bench's cost as it was.
-In the earlier clean-clone run on 3909cf8, with nothing else on the machine,
-the same runs took 863 and 207 s at tt, 0.53 of the first cut's 2027 s, not the
-third that was aimed at; the attempts and where the steps go are in
-`doc/notes/channel_cpu_time.rst`. The bench's own cap is 60 minutes, over three
-times its CPU at tt. The whole `signoff run signoff/lacspin.toml` on 342168f
-took 195 CPU minutes (39 minutes of wall time on eight cores), of which the
-seven channel benches take about 150 and the residual bench with its planted
-fault (60 runs of about 35 s) about 35; on a two-core machine that is some 100
-minutes, inside the 120 but not by much (`signoff/pending`, channel_cpu).
+That CI run took 349 CPU minutes and 55 minutes of wall time; the sign-off's
+spec items took 2450 s and its faults 722 s of wall time. The tt loop-off
+deck, rerun two at a time on cf01e2c's stage1 and on the one before it (hand
+runs, stage1 extracted), took 343 s of CPU each with 23,207 and 23,246 time
+points: the change of the CMFB diode left the bench's cost as it was, and
+this machine is slower than the one of the sign-off run on b751cae, which
+took 172 CPU minutes (838 and 217 s at tt). The bench's own cap is 60
+minutes; the tt runs used 38 of them in that CI run. Scaled by the
+two-at-a-time rerun (343 s against 492 s), the CI run would take some 240
+CPU minutes, about 120 minutes on two cores of this machine, which is not
+well inside the 120 (`signoff/pending`, channel_cpu). That is an estimate;
+no run on two cores was made. The attempts to cut the bench's steps and
+where they go are in `doc/notes/channel_cpu_time.rst`.
 
 The plots in `doc/plots/` are made by `scripts/plots.py` (`make plots
 RUN=folder`) from the tt channel run of the sign-off run on cf01e2c: `output.png`
@@ -222,8 +217,9 @@ The whole channel at typical, loop on and loop off, printing its figures:
 
 `make channel` runs the sign-off's own `channel` bench through `signoff sim`
 at `CORNER` (default tt), with the same header, netlists and script as
-`signoff run`, and leaves the run in `build/channel/CORNER`. It takes about
-20 CPU minutes at tt.
+`signoff run`, and leaves the run in `build/channel/CORNER`. Its two ngspice runs
+took 38 CPU minutes at tt in the CI run on 472987b, seven channels at once
+on eight cores (CPU of the whole-channel bench, above).
 
 The tests: the measurement scripts' unit tests, the two leaf benches (`make
 leaf`), `stage1`'s layout sign-off, then the whole sign-off:
